@@ -30,6 +30,9 @@ foreach bit ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
 end
 let code_a = floor((lta0 + 2*lta1 + 4*lta2 + 8*lta3 + 16*lta4 + 32*lta5)/vdddc + 0.5)
 let code_b = floor((ltb0 + 2*ltb1 + 4*ltb2 + 8*ltb3 + 16*ltb4 + 32*ltb5)/vdddc + 0.5)
-print bias_ua cycles code_a code_b
+print bias_ua
+print cycles
+print code_a
+print code_b
 .endc
 .end

@@ -64,7 +64,15 @@ alter vfb dc = 0
 * TRANSFER, STEERING FREE
 op
 let idd_ua = -i(vdd)*1e6
-print idd_ua v(m) v(mref) v(xcore.z) v(xcore.zc) v(trz) v(trzc) v(xp) v(xn)
+print idd_ua
+print v(m)
+print v(mref)
+print v(xcore.z)
+print v(xcore.zc)
+print v(trz)
+print v(trzc)
+print v(xp)
+print v(xn)
 dc vdif -250m 250m 1m
 let dm = v(mref) - v(m)
 let dx = v(xp) - v(vref)
@@ -85,7 +93,11 @@ let g1g2 = g1*g2
 let dbp = 10m - (dmp1 - dm0)*0.02/(dmp3 - dmp1)
 let dbn = 10m - (dmn1 - dm0)*0.02/(dmn3 - dmn1)
 let deadband_mv = 500*(dbp + dbn)
-print g1 g1_200m g2 g1g2 deadband_mv
+print g1
+print g1_200m
+print g2
+print g1g2
+print deadband_mv
 
 * REQ
 * chord resistance over the 0.3 V swing of M against the small-signal value at rest
@@ -98,6 +110,7 @@ let r0 = (vm0 - vm1)/1u
 let rchord = 0.3/isw
 let req_kohm = r0/1000
 let req_curv_pct = 100*(rchord - r0)/r0
-print req_kohm req_curv_pct
+print req_kohm
+print req_curv_pct
 .endc
 .end

@@ -25,6 +25,7 @@ end
 noise v(voutp, vref) vdifsrc lin 1 1meg 1meg
 let vn_nv = inoise_spectrum*1e9
 let von_nv = onoise_spectrum*1e9
-print vn_nv von_nv
+print vn_nv
+print von_nv
 .endc
 .end

@@ -19,9 +19,9 @@ rfstrb strb_f strb 50
 * phases of 2 us follow: state A then B at the mid code, and A then B at the found code.
 vselm selm 0 pwl(0 0 11u 0 11.001u 1)
 vselc selc 0 pwl(0 0 11u 0 11.001u 1 15u 1 15.001u 0)
-vfax fa_x 0 pwl(0 0 11u 0 11.001u 1.2 13u 1.2 13.001u 0 15u 0 15.001u 1.2 17u 1.2 17.001u 0)
-vfbx fb_x 0 pwl(0 0 13u 0 13.001u 1.2 15u 1.2 15.001u 0 17u 0 17.001u 1.2)
-vmid5 mid5 0 1.2
+vfax fa_x 0 pwl(0 0 11u 0 11.001u {vddd} 13u {vddd} 13.001u 0 15u 0 15.001u {vddd} 17u {vddd} 17.001u 0)
+vfbx fb_x 0 pwl(0 0 13u 0 13.001u {vddd} 15u {vddd} 15.001u 0 17u 0 17.001u {vddd})
+vmid5 mid5 0 {vddd}
 vmid0 mid0 0 0
 bmfa fa_m 0 v = v(fa_f)*(1-v(selm)) + v(fa_x)*v(selm)
 bmfb fb_m 0 v = v(fb_f)*(1-v(selm)) + v(fb_x)*v(selm)
@@ -98,6 +98,13 @@ let precal_b_mv = 500*(v2u + v2d)
 let residual_a_mv = 500*(v3u + v3d)
 let residual_b_mv = 500*(v4u + v4d)
 let cal_us = t_done*1e6
-print bias_ua cal_us code_a code_b precal_a_mv precal_b_mv residual_a_mv residual_b_mv
+print bias_ua
+print cal_us
+print code_a
+print code_b
+print precal_a_mv
+print precal_b_mv
+print residual_a_mv
+print residual_b_mv
 .endc
 .end

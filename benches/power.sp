@@ -33,6 +33,11 @@ let idle_ma = -ia_idle*1e3
 let total_mw = cal_mw
 let total_mw = total_mw + (idle_mw - total_mw)*(idle_mw gt total_mw)
 let total_mw = total_mw + (sig_mw - total_mw)*(sig_mw gt total_mw)
-print bias_ua cal_mw idle_mw sig_mw idle_ma total_mw
+print bias_ua
+print cal_mw
+print idle_mw
+print sig_mw
+print idle_ma
+print total_mw
 .endc
 .end

@@ -1,18 +1,67 @@
 * gmS output transconductor of the MVDTA rectifier
 .subckt blurt_gms VDD VSS M MREF XP XN VBP VBPC VBN VBNC
 
-* TAILS
-xtn ns VBN VSS VSS sg13_hv_nmos w=48u l=2u ng=12 as=14p ad=14p ps=58u pd=58u     ; 12 units, 120 uA
-xtp ps VBP VDD VDD sg13_hv_pmos w=192u l=2u ng=12 as=58p ad=58p ps=216u pd=216u  ; 12 units, 120 uA
+* LOCAL REFERENCES
+* M rests near 1.1 V, so the input pair is PMOS and folds into NMOS sinks, cascoded up to XP and
+* XN. The tail, the folds and the output sources are degenerated, and each group mirrors a diode
+* of two units with the same drop, through an RC filter like the core's. The fold diode is fed
+* from the tail diode and the output diode from the fold diode, so the balance at XP is a ratio
+* of local devices. With the bias rails' N/P ratio in it, the offset current at XP exceeded
+* the window that the calibration pedestal gives the search.
+xun uns VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
+xunc tg0 VBNC uns VSS sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
+xtd tg0 tg0 tdr VDD sg13_hv_pmos w=32u l=2u ng=2 as=10.9p ad=5.44p ps=65.4u pd=32.7u
+xtdr VDD tdr VSS rppd w=2u l=95u b=0
+xtf tg VSS tg0 tg0 sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xctf tg VDD cap_cmim w=60u l=60u
 
-* INPUT PAIRS
-* Vov near 0.45 V, so the 0.3 V peak swing of M compresses the gain by a few percent only
-xn1 XP M ns VSS sg13_hv_nmos w=16u l=2u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
-xn2 XN MREF ns VSS sg13_hv_nmos w=16u l=2u ng=4 as=4.8p ad=4.8p ps=20u pd=20u
-xp1 XP M ps ps sg13_hv_pmos w=40u l=2u ng=4 as=12p ad=12p ps=46u pd=46u
-xp2 XN MREF ps ps sg13_hv_pmos w=40u l=2u ng=4 as=12p ad=12p ps=46u pd=46u
+xup sg0 tg0 upr VDD sg13_hv_pmos w=32u l=2u ng=2 as=10.9p ad=5.44p ps=65.4u pd=32.7u
+xupr VDD upr VSS rppd w=2u l=95u b=0
+xsd sg0 sg0 sdr VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
+xsdr sdr VSS VSS rppd w=2u l=225u b=0
+xsf sg VDD sg0 VSS sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcsf sg VSS cap_cmim w=60u l=60u
+
+xud og0 sg0 udr VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
+xudr udr VSS VSS rppd w=2u l=225u b=0
+xod og0 og0 odr VDD sg13_hv_pmos w=32u l=2u ng=2 as=10.9p ad=5.44p ps=65.4u pd=32.7u
+xodr VDD odr VSS rppd w=2u l=225u b=0
+xof og VSS og0 og0 sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcof og VDD cap_cmim w=60u l=60u
+
+* FOLD CASCODE GATE
+* two diode drops, which hold the fold nodes near 1.2 V
+xkcs kc VBP VDD VDD sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xkcd kc kc kcm VSS sg13_hv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xkcd2 kcm kcm VSS VSS sg13_hv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* TAIL
+xtp pt tg tpr VDD sg13_hv_pmos w=288u l=2u ng=18 as=54.4p ad=49p ps=327u pd=294u
+xtpr VDD tpr VSS rppd w=2u l=10.5556u b=0
+
+* INPUT PAIR, DEGENERATED
+* 90 uA each; 0.3 V at M moves 45 uA, so the pair stays within a few percent of linear
+xrs1 pt s1 VDD rppd w=2u l=7u b=0
+xrs2 pt s2 VDD rppd w=2u l=7u b=0
+xp1 f1 M s1 s1 sg13_hv_pmos w=100u l=1u ng=8 as=21.2p ad=17p ps=128u pd=103u
+xp2 f2 MREF s2 s2 sg13_hv_pmos w=100u l=1u ng=8 as=21.2p ad=17p ps=128u pd=103u
+
+* FOLDS
+xf1 f1 sg f1r VSS sg13_hv_nmos w=72u l=2u ng=18 as=13.6p ad=12.2p ps=86.8u pd=78.1u
+xf1r f1r VSS VSS rppd w=2u l=25u b=0
+xf2 f2 sg f2r VSS sg13_hv_nmos w=72u l=2u ng=18 as=13.6p ad=12.2p ps=86.8u pd=78.1u
+xf2r f2r VSS VSS rppd w=2u l=25u b=0
+xk1 XP kc f1 VSS sg13_hv_nmos w=72u l=1u ng=18 as=13.6p ad=12.2p ps=86.8u pd=78.1u
+xk2 XN kc f2 VSS sg13_hv_nmos w=72u l=1u ng=18 as=13.6p ad=12.2p ps=86.8u pd=78.1u
+
+* OUTPUT SOURCES
+xop XP og opr VDD sg13_hv_pmos w=144u l=2u ng=9 as=27.2p ad=27.2p ps=163u pd=163u
+xopr VDD opr VSS rppd w=2u l=50u b=0
+xon XN og onr VDD sg13_hv_pmos w=144u l=2u ng=9 as=27.2p ad=27.2p ps=163u pd=163u
+xonr VDD onr VSS rppd w=2u l=50u b=0
 
 * WIRE ESTIMATES
 cwxp XP VSS 30f
 cwxn XN VSS 30f
+cwps pt VSS 10f
 .ends

@@ -2,12 +2,12 @@
 .subckt blurt_load VSS XP XN VREF LDOFF CRST
 
 * RL ON XP
-xrlp XP nsp VSS rppd w=2u l=18.53u b=0                       ; 2.5k less the 70 Ohm switch
-xswp nsp LDOFF VREF VREF sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
+xrlp XP nsp VSS rppd w=2u l=23.6u b=0                      ; 3.1k less the 70 Ohm switch
+xswp nsp LDOFF VREF VREF sg13_hv_pmos w=160u l=0.5u ng=16 as=30.6p ad=27.2p ps=186u pd=165u
 
 * RL ON XN
-xrln XN nsn VSS rppd w=2u l=18.53u b=0
-xswn nsn VSS VREF VREF sg13_hv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u   ; always-on dummy
+xrln XN nsn VSS rppd w=2u l=23.6u b=0
+xswn nsn VSS VREF VREF sg13_hv_pmos w=160u l=0.5u ng=16 as=30.6p ad=27.2p ps=186u pd=165u   ; always-on dummy
 
 * CAVG
 xcp1 XP VSS cap_cmim w=40.77u l=40.77u
@@ -22,7 +22,7 @@ xcn4 XN VSS cap_cmim w=40.77u l=40.77u
 * RESET SWITCH
 * The reset switch is kept small because the charge it releases when CRST falls lands on
 * CAVG and reads as an offset of the search. About 1 kOhm still settles XP within 100 ns.
-xrst XP CRST VREF VSS sg13_hv_nmos w=6u l=0.6u as=1.6p ad=1.6p ps=12.6u pd=12.6u
+xrst XP CRST VREF VSS sg13_hv_nmos w=6u l=0.6u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * WIRE ESTIMATES
 cw_nsp nsp VSS 5f
