@@ -63,6 +63,44 @@ alter vfb dc = 0
 
 * TRANSFER, STEERING FREE
 op
+let i_rest_na = (@n.xcore.xs1.nsg13_hv_nmos[ids] + @n.xcore.xs2.nsg13_hv_nmos[ids])*0.5e9
+print i_rest_na
+
+* HEADROOM ON M
+* the smallest margin beyond saturation of the devices that M's level sets, at rest and with
+* 200 mV of input, where M is lowest
+let hr = 10
+foreach dev xgms.xtp xgms.xp1 xgms.xp2 xgms.xop xgms.xon xcore.xip
+  let hr = hr + (abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss]) - hr)*((abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss])) lt hr)
+end
+foreach dev xgms.xf1 xgms.xf2 xgms.xk1 xgms.xk2 xcore.xr1
+  let hr = hr + (@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss] - hr)*((@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss]) lt hr)
+end
+set hr_rest = "$&hr"
+alter vdif dc = 0.2
+op
+let hr = $hr_rest
+foreach dev xgms.xtp xgms.xp1 xgms.xp2 xgms.xop xgms.xon xcore.xip
+  let hr = hr + (abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss]) - hr)*((abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss])) lt hr)
+end
+foreach dev xgms.xf1 xgms.xf2 xgms.xk1 xgms.xk2 xcore.xr1
+  let hr = hr + (@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss] - hr)*((@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss]) lt hr)
+end
+let hr_m_mv = hr*1000
+print hr_m_mv
+
+* IDLE STEERING DEVICE AT THE PEAK
+* with 200 mV of input one output sinks the signal and the other must pass nothing into M
+let ia = abs(@n.xcore.xs1.nsg13_hv_nmos[ids])
+set ia_keep = "$&ia"
+alter vdif dc = -0.2
+op
+let ia = $ia_keep
+let ib = abs(@n.xcore.xs2.nsg13_hv_nmos[ids])
+let i_idle_na = 1e9*(ia + (ib - ia)*(ib gt ia))
+print i_idle_na
+alter vdif dc = 0
+op
 let idd_ua = -i(vdd)*1e6
 print idd_ua
 print v(m)

@@ -18,12 +18,12 @@ xctf tg VDD cap_cmim w=60u l=60u
 xup sg0 tg0 upr VDD sg13_hv_pmos w=32u l=2u ng=2 as=10.9p ad=5.44p ps=65.4u pd=32.7u
 xupr VDD upr VSS rppd w=2u l=95u b=0
 xsd sg0 sg0 sdr VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
-xsdr sdr VSS VSS rppd w=2u l=225u b=0
+xsdr sdr VSS VSS rppd w=2u l=180u b=0
 xsf sg VDD sg0 VSS sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcsf sg VSS cap_cmim w=60u l=60u
 
 xud og0 sg0 udr VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
-xudr udr VSS VSS rppd w=2u l=225u b=0
+xudr udr VSS VSS rppd w=2u l=180u b=0
 xod og0 og0 odr VDD sg13_hv_pmos w=32u l=2u ng=2 as=10.9p ad=5.44p ps=65.4u pd=32.7u
 xodr VDD odr VSS rppd w=2u l=225u b=0
 xof og VSS og0 og0 sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -32,8 +32,8 @@ xcof og VDD cap_cmim w=60u l=60u
 * FOLD CASCODE GATE
 * two diode drops, which hold the fold nodes near 1.2 V
 xkcs kc VBP VDD VDD sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
-xkcd kc kc kcm VSS sg13_hv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xkcd2 kcm kcm VSS VSS sg13_hv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xkcd kc kc kcm VSS sg13_hv_nmos w=4u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xkcd2 kcm kcm VSS VSS sg13_hv_nmos w=4u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * TAIL
 xtp pt tg tpr VDD sg13_hv_pmos w=288u l=2u ng=18 as=54.4p ad=49p ps=327u pd=294u
@@ -48,9 +48,9 @@ xp2 f2 MREF s2 s2 sg13_hv_pmos w=100u l=1u ng=8 as=21.2p ad=17p ps=128u pd=103u
 
 * FOLDS
 xf1 f1 sg f1r VSS sg13_hv_nmos w=72u l=2u ng=18 as=13.6p ad=12.2p ps=86.8u pd=78.1u
-xf1r f1r VSS VSS rppd w=2u l=25u b=0
+xf1r f1r VSS VSS rppd w=2u l=20u b=0
 xf2 f2 sg f2r VSS sg13_hv_nmos w=72u l=2u ng=18 as=13.6p ad=12.2p ps=86.8u pd=78.1u
-xf2r f2r VSS VSS rppd w=2u l=25u b=0
+xf2r f2r VSS VSS rppd w=2u l=20u b=0
 xk1 XP kc f1 VSS sg13_hv_nmos w=72u l=1u ng=18 as=13.6p ad=12.2p ps=86.8u pd=78.1u
 xk2 XN kc f2 VSS sg13_hv_nmos w=72u l=1u ng=18 as=13.6p ad=12.2p ps=86.8u pd=78.1u
 
