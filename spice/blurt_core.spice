@@ -19,8 +19,7 @@ xlp vbl lpg lpr VDD sg13_hv_pmos w=160u l=2u ng=10 as=32.6p ad=27.2p ps=196u pd=
 xlpr VDD lpr VSS rppd w=2u l=38u b=0
 xln vbl vbl lnr VSS sg13_hv_nmos w=200u l=10u ng=10 as=40.8p ad=34p ps=244u pd=203u
 xlnr lnr VSS VSS rppd w=2u l=8u b=0
-xlnf vbf VDD vbl VSS sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xclnf vbf VSS cap_cmim w=60u l=60u
+xlnf vbf VDD vbl VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * INPUT TAILS
 xtn ns vbf tnr VSS sg13_hv_nmos w=200u l=10u ng=10 as=40.8p ad=34p ps=244u pd=203u
