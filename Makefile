@@ -1,5 +1,9 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: build/blurt_cal.vvp
 
@@ -23,6 +27,28 @@ sweep: all build/venv/bin/python
 build/venv/bin/python:
 	$(PYTHON) -m venv build/venv
 	build/venv/bin/pip install --quiet numpy matplotlib
+
+# LAYOUT
+# Magic leaves a script error in its log and still exits 0, so the log is searched.
+layout: build/layout/ccpair.gds
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	! grep '^Error' build/layout/$*.log
+	test -s $@
+
+# DRC, LVS and extraction of the test cell through a configuration kept in build/, so that
+# CI, which runs every configuration in signoff/, never judges the test cell
+layout-check: build/layout/ccpair.gds
+	$(PYTHON_EXE) scripts/layout_rules.py $< ccpair
+	printf '%s\n' 'kind = "analog"' 'kit = "ihp-sg13g2"' '[library]' 'cells = ["ccpair"]' \
+		'layout = "build/layout/{cell}.gds"' 'schematic = "layout/{cell}.spice"' >build/layout/ccpair.toml
+	signoff run build/layout/ccpair.toml --only drc,lvs,pex -v
+	signoff extract build/layout/ccpair.toml ccpair
+
+.PHONY: layout layout-check
 
 clean:
 	rm -f build/blurt_cal.vvp

@@ -98,6 +98,12 @@ def draw(folder):
         else:
             c.box(METAL1, 1.0, width + gap, 1.0 + run, width + gap + 0.16)
 
+    # A neighbour that jogs by 10 nm halfway keeps 1.8 um of run below 0.22 um in all.
+    c = case("m1_jogged_neighbour")
+    c.box(METAL1, 0.0, 0.0, 3.0, 0.32)
+    c.box(METAL1, 0.5, 0.52, 1.4, 0.72)
+    c.box(METAL1, 1.4, 0.53, 2.3, 0.73)
+
     # METAL3
     # Vertical lines this time, 0.40 um wide, with the neighbour on either side.
     for name, gap, left in [
@@ -146,7 +152,32 @@ def draw(folder):
     (Path(folder) / "garbled.gds").write_bytes(bytes((index * 97 + 13) % 256 for index in range(600)))
 
 
+def vary(gds, top_name, folder):
+    # Two faults made in a drawn cell: the substrate tie moved 30 um away from the row,
+    # and a minimum Metal1 line 0.20 um below the lowest Metal1, the 0.6 um VSS rail.
+    for name in ("far_tie", "close_rail"):
+        layout = db.Layout()
+        layout.read(gds)
+        top = layout.cell(top_name)
+        if name == "far_tie":
+            # Everything drawn wholly below the devices holds the tie, so it all moves.
+            lowest = min(instance.dbbox().bottom for instance in top.each_inst())
+            for index in layout.layer_indexes():
+                shapes = top.shapes(index)
+                for shape in list(shapes.each()):
+                    if shape.dbbox().top < lowest:
+                        shape.transform(db.DTrans(0, -30.0))
+        else:
+            bottom = db.Region(top.begin_shapes_rec(layout.layer(*METAL1))).bbox().to_dtype(layout.dbu).bottom
+            index = layout.layer(*METAL1)
+            top.shapes(index).insert(db.DBox(0.0, bottom - 0.36, 3.0, bottom - 0.2))
+        layout.write(str(Path(folder) / f"{top_name}_{name}.gds"))
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: layout_cases.py FOLDER")
-    draw(sys.argv[1])
+    if len(sys.argv) == 2:
+        draw(sys.argv[1])
+    elif len(sys.argv) == 4:
+        vary(*sys.argv[1:])
+    else:
+        sys.exit("usage: layout_cases.py FOLDER | layout_cases.py GDS TOP FOLDER")

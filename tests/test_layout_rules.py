@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -9,6 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "layout_rules.py"
 DRAW = ROOT / "tests" / "layout_cases.py"
 PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+TEST_CELL = "ccpair"
 
 RULES = ["LU.b", "M1.e", "M2.e", "M3.e", "M4.e", "M5.e", "M1.f", "M2.f", "M3.f", "M4.f", "M5.f", "TM2.bR"]
 
@@ -28,6 +31,7 @@ CASES = [
     ("m1_short_run", {}),
     ("m1_run_over_1um", {"M1.e": 1}),
     ("m1_not_wide", {}),
+    ("m1_jogged_neighbour", {"M1.e": 1}),
     ("m3_spaced", {}),
     ("m3_close_right", {"M3.e": 1}),
     ("m3_close_left", {"M3.e": 1}),
@@ -88,3 +92,34 @@ def test_wrong_top_cell(cases):
 def test_empty_top_cell(cases):
     result = check(cases / "empty_top.gds")
     assert result.returncode == 2
+
+
+# DRAWN TEST CELL
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory, cases):
+    magic = shutil.which("magic")
+    if magic is None or not MAGICRC.is_file():
+        pytest.fail(f"magic or its set-up {MAGICRC} is missing")
+    folder = tmp_path_factory.mktemp("drawn")
+    script = ROOT / "layout" / f"{TEST_CELL}.tcl"
+    result = subprocess.run(
+        [magic, "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+    )
+    gds = folder / "build" / "layout" / f"{TEST_CELL}.gds"
+    assert gds.is_file() and "Error" not in result.stdout + result.stderr, result.stdout + result.stderr
+    subprocess.run([PYTHON, str(DRAW), str(gds), TEST_CELL, str(folder)], check=True)
+    return folder
+
+
+def test_drawn_cell(drawn):
+    result = check(drawn / "build" / "layout" / f"{TEST_CELL}.gds", TEST_CELL)
+    assert counts(result.stdout) == {rule: 0 for rule in RULES}, result.stdout
+    assert result.returncode == 0
+
+
+@pytest.mark.parametrize("variant, rule, expected", [("far_tie", "LU.b", 6), ("close_rail", "M1.e", 1)])
+def test_drawn_cell_fault(drawn, variant, rule, expected):
+    result = check(drawn / f"{TEST_CELL}_{variant}.gds", TEST_CELL)
+    assert counts(result.stdout) == {name: expected if name == rule else 0 for name in RULES}, result.stdout
+    assert result.returncode == 1
