@@ -1,7 +1,8 @@
 BLURT gmF core and gmS: G1, G2, Req curvature and dead band with the steering free
 
 xbias vdd 0 vbp vbpc vbn vbnc blurt_bias
-xcore vdd 0 inp inn trz trzc fa fb cal m mref vbp vbpc vbn vbnc blurt_core
+xcore vdd 0 inp inn trz trzc z zc m mref g1 g2 vgn vgp lpg lpu vbf vpc blurt_core
+xcaux vdd 0 trz trzc z zc mref fa fb cal g1 g2 vgn vgp lpg lpu vbf vpc vbp vbpc vbn vbnc blurt_coreaux
 xgms vdd 0 m mref xp xn vbp vbpc vbn vbnc blurt_gms
 xload 0 xp xn vref ldoff crst blurt_load
 
@@ -105,8 +106,8 @@ let idd_ua = -i(vdd)*1e6
 print idd_ua
 print v(m)
 print v(mref)
-print v(xcore.z)
-print v(xcore.zc)
+print v(z)
+print v(zc)
 print v(trz)
 print v(trzc)
 print v(xp)

@@ -7,7 +7,9 @@ xbias VDD VSS vbp vbpc vbn vbnc blurt_bias
 
 * SIGNAL PATH
 xinsw VDD VSS PINP PINN inp inn VREF calh blurt_insw
-xcore VDD VSS inp inn trz trzc fah fbh calh m mref vbp vbpc vbn vbnc blurt_core
+xcore VDD VSS inp inn trz trzc z zc m mref g1 g2 vgn vgp lpg lpu vbf vpc blurt_core
+xcaux VDD VSS trz trzc z zc mref fah fbh calh g1 g2 vgn vgp lpg lpu vbf vpc vbp vbpc vbn vbnc
++ blurt_coreaux
 xgms VDD VSS m mref VOUTP VOUTN vbp vbpc vbn vbnc blurt_gms
 xload VSS VOUTP VOUTN VREF ldoffh crsth blurt_load
 

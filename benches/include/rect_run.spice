@@ -12,7 +12,7 @@ save v(vdd) v(pinp) v(pinn) v(voutp) v(voutn) v(vref) v(done) i(vdd) i(vddd)
 foreach unit ucal ufa ufb uld ucr ust ua0 ua1 ua2 ua3 ua4 ua5 ub0 ub1 ub2 ub3 ub4 ub5
   save v(xafe.x{$unit}.na) v(xafe.x{$unit}.nb)
 end
-foreach node calh fah fbh ldoffh crsth strbh tah0 tah5 tbh0 tbh5 comph xcomp.oa xcomp.ob xcomp.p xcomp.q xcomp.sa xcomp.sb xcomp.outb xinsw.calb xcore.g1 xcore.g2 xcore.fab xcore.fbb
+foreach node calh fah fbh ldoffh crsth strbh tah0 tah5 tbh0 tbh5 comph xcomp.oa xcomp.ob xcomp.p xcomp.q xcomp.sa xcomp.sb xcomp.outb xinsw.calb g1 g2 xcaux.fab xcaux.fbb
   save v(xafe.{$node})
 end
 
@@ -39,7 +39,7 @@ foreach unit ucal ufa ufb uld ucr ust ua0 ua1 ua2 ua3 ua4 ua5 ub0 ub1 ub2 ub3 ub
   let vlo = vlo + (vecmin(v(xafe.x{$unit}.na)) - vlo) * (vecmin(v(xafe.x{$unit}.na)) lt vlo)
   let vlo = vlo + (vecmin(v(xafe.x{$unit}.nb)) - vlo) * (vecmin(v(xafe.x{$unit}.nb)) lt vlo)
 end
-foreach node calh fah fbh ldoffh crsth strbh tah0 tah5 tbh0 tbh5 comph xcomp.oa xcomp.ob xcomp.p xcomp.q xcomp.sa xcomp.sb xcomp.outb xinsw.calb xcore.g1 xcore.g2 xcore.fab xcore.fbb
+foreach node calh fah fbh ldoffh crsth strbh tah0 tah5 tbh0 tbh5 comph xcomp.oa xcomp.ob xcomp.p xcomp.q xcomp.sa xcomp.sb xcomp.outb xinsw.calb g1 g2 xcaux.fab xcaux.fbb
   let vhi = vhi + (vecmax(v(xafe.{$node})) - vhi) * (vecmax(v(xafe.{$node})) gt vhi)
   let vlo = vlo + (vecmin(v(xafe.{$node})) - vlo) * (vecmin(v(xafe.{$node})) lt vlo)
 end
