@@ -1,6 +1,6 @@
 BLURT rectifier, 20 mV peak at 10 MHz after calibration
 
-.param famp=20m fsig=10meg tsig=11u tstop=13u
+.param famp=20m fsig=10meg tsig=11u tstop=19u
 .include $ROOT/benches/include/rig.spice
 .include $ROOT/benches/include/fsm.spice
 .include $ROOT/benches/include/rect_run.spice
