@@ -20,9 +20,10 @@ xlp vbl LPG lpr VDD sg13_hv_pmos w=160u l=2u ng=10 as=32.6p ad=27.2p ps=196u pd=
 xlpr VDD lpr VSS rppd w=2u l=38u b=0
 xln vbl vbl lnr VSS sg13_hv_nmos w=200u l=10u ng=10 as=40.8p ad=34p ps=244u pd=203u
 xlnr lnr VSS VSS rppd w=2u l=8u b=0
-* VBF carries the sinks' gates, whose drains swing with z, so its filter is kept near 1 us to
-* settle the disturbance within a few cycles.
-xlnf VBF VDD vbl VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* VBF carries the sinks' gates, whose drains swing with z. A large gate capacitance and a short
+* pass device keep its filter near 1.5 us and shrink the step that the swing couples in.
+xlnf VBF VDD vbl VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcvbf VSS VBF VSS VSS sg13_hv_nmos w=100u l=100u as=34p ad=34p ps=201u pd=201u
 
 * PMOS TAIL GATE
 * The PMOS tail has no room for degeneration at 3.0 V, so it takes a filtered copy of VBP.
@@ -59,25 +60,39 @@ xo2 G2 FA VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * State A: 2 uA drawn from z through steering device 1, and a full unit pushed into zc so
 * its dump keeps conducting whatever zc's own error and zc cannot collapse the fold below it.
 * The 2 uA window lets the search see the sign of an offset current at XP of up to about
-* 2 uA times G2 over Req; state B swaps the roles.
+* 2 uA times G2 over Req; state B swaps the roles. Every pedestal source stays on and is
+* steered into the dump node pd while its state is off. Switched off, their drains collapsed
+* to a rail, and the charge kicked VBN and VBP, which the filtered core references then took
+* several microseconds to forget.
 xpza pza VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpza2 pza VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpzas Z FA pza VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpzad pd fab pza VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpca pca VBP VDD VDD sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 xpcas ZC fab pca VDD sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpcad pd FA pca VDD sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpzb pzb VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpzb2 pzb VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpzbs ZC FB pzb VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpzbd pd fbb pzb VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpcb pcb VBP VDD VDD sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 xpcbs Z fbb pcb VDD sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpcbd pd FB pcb VDD sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * PEDESTAL REPLICA ON MREF
 xpra pra VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpra2 pra VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpras MREF FA pra VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprad pd fab pra VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xprb prb VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xprb2 prb VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xprbs MREF FB prb VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprbd pd fbb prb VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PEDESTAL DUMP
+* held near the resting level of z by a diode fed from one PMOS unit
+xpds pd VBP VDD VDD sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xpdd pd pd VSS VSS sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 
 * HALF-LSB ROUNDING
 * The search ends on the highest code that still reads too low, which leaves up to one LSB
