@@ -9,48 +9,98 @@ of Req at rest, into the output currents XP and XN, each loaded by RL (rppd) to 
 (cmim). The DC output is VOUTP - VREF = G1·G2·mean|vin|.
 
 These notes describe the circuit as built. Where it differs from the plan, the reason is given,
-and those changes went through the review recorded in the design review table.
+and those changes went through the review recorded in the design review table. Figures are from
+the schematic, from `signoff sim signoff/blurt.toml BENCH --corner CORNER` runs of the commit
+that carries these notes, unless another run is named.
+
+Levels
+------
+
+The first whole circuit rested M at 1.47 to 1.82 V, with Req running at about ten times the bias
+unit's current density. That was too high for gmS at 3.0 V and 105 C, and G1 moved by 11% over
+the corners. The core was therefore rebuilt around a lower M.
+
+* Req runs near the input pairs' current density, so M rests at 1.04 to 1.18 V over the corners
+  and G1 = gmF·Req follows the constant-gm bias.
+* z must rest about 0.4 V below M, so that the idle steering device stays off when M falls by
+  0.3 V at the 200 mV peak. z therefore rests at 0.6 to 0.8 V, which leaves no room for a
+  cascoded NMOS sink under it.
+* Both halves of gmF reach z from above through PMOS cascodes. The NMOS pair folds into
+  degenerated PMOS sources (node bz) and the PMOS pair drains straight into its cascode (node
+  TRIMZ). z's only NMOS device is a long, degenerated sink of 100 uA per output.
+* M is too low for an NMOS input pair in gmS, so gmS is a degenerated PMOS pair folded into
+  NMOS sinks and cascoded up to XP and XN, with degenerated PMOS sources at XP and XN.
 
 Signal path
 -----------
 
-gmF is a complementary input stage, folded on both sides. The NMOS pair (8u/1u, 50 uA each)
-drains into PMOS fold sources of 100 uA and reaches z and zc through PMOS cascodes. The PMOS pair
-(32u/1u, 50 uA each, bulk to the common source) drains into NMOS fold sinks of 100 uA and reaches
-z and zc through NMOS cascodes. z and zc sit at the junction of the two cascodes. We fold both
-halves because common-gate steering needs z below M, and M rests near 1.6 V. An NMOS input
-device with its gate at VREF needs its drain above about 1.1 V, so it cannot reach z directly.
+=============== ======================================================= =====================
+Stage           Devices                                                 Current at tt
+=============== ======================================================= =====================
+gmF pairs       NMOS 32u/2u and PMOS 64u/2u, four fingers each            50 uA a device
+gmF tails       NMOS 200u/10u degenerated, PMOS 160u/2u                   100 uA each
+Folds           PMOS 160u/2u, 38 um of rppd each                         100 uA each
+Output sinks    NMOS 200u/10u, 8 um of rppd each                          100 uA each
+Steering        NMOS 40u/0.6u, dumps PMOS 20u/0.5u                        19 nA at rest
+Req             diode 10u/4u, follower 6.5u/4u, two PMOS units into M     30 uA
+gmS             PMOS pair 100u/1u, 7 um of rppd each side                 90 uA a device
+gmS folds       NMOS 72u/2u degenerated, cascoded to XP and XN             180 uA each
+Load            RL 3.1 kOhm (rppd) to VREF, CAVG 10 pF (cmim)
+=============== ======================================================= =====================
 
-Each output feeds the source of a steering device (drain M) and of a PMOS dump device (drain VSS,
-bulk to z). A replica chain of one steering device and one dump device in series at 76 nA puts
-both gates at the edge of conduction, so z rests near 1.16 V with about 80 nA flowing in both
-devices, and stays within about 0.15 V of that level up to a few microamperes either way.
+Each output feeds the source of a steering device (drain M) and of a PMOS dump device (drain
+VSS, bulk to z). A replica chain of one steering device and one dump device at four times their
+size, in series at 76 nA, puts both gates at the edge of conduction, so each output rests with
+about 19 nA through both devices. The dump gate vgp follows MREF down by one NMOS gate drop, so
+z rests a fixed step below M.
 
-Req is a diode xr2 from M to VSS in parallel with a follower xr1 whose gate VC is set by a diode
-at xr1's own current density, stacked on MREF. The follower cancels the square law of the diode.
-The MREF replica is Req, its standing current and the pedestals at half scale, built from the
-same finger widths.
+Req is a diode xr2 from M to VSS in parallel with a follower xr1 whose gate vc is set by a diode
+at xr1's own current density, stacked on MREF. The follower cancels the square law of the diode
+over the 0.3 V swing of M. The MREF replica is a full-scale copy, fed by one PMOS unit directly
+and one through the follower-gate diode, so M and MREF both see PMOS units alone.
 
-gmS is a complementary pair (NMOS 16u/2u, PMOS 40u/2u, tails of 120 uA) with its drains joined
-at XP and XN. It runs at a large overdrive so that the 0.3 V peak swing of M compresses it by a
-few percent only.
+References and noise
+--------------------
+
+With the tenfold mirrors of the first core, the beta multiplier's noise reached z at about
+140 nV/rtHz input-referred, and the bias core's single reference devices set the N/P current
+ratio that the trims had to absorb. Every large current source of the core and of gmS is now
+degenerated with rppd and mirrors a local diode through an RC low-pass.
+
+* LPG is a one-unit PMOS diode with ten times the folds' resistance, filtered by a 0.5u/20u PMOS
+  pass device and a 60u x 60u cmim (about 7 us). The folds, Req's sources and the feed of the
+  NMOS reference mirror it.
+* vbl copies LPG into an NMOS diode of the sinks' own size, and VBF, its filtered copy, carries
+  the sinks and the NMOS tail. VBF's filter is fast (about 1.5 us) with a 100u x 100u gate
+  capacitance, because the sinks' drains swing with z and couple into it.
+* LPU is a filtered copy of VBP for the PMOS tail, which has no room for degeneration at 3.0 V.
+* gmS has a chain of its own: the tail diode is fed from VBN, the fold diode from the tail diode
+  and the output-source diode from the fold diode, so the current balance at XP is a ratio of
+  local devices.
+
+The .noise estimate with the steering held in state A is 29.3 nV/rtHz at ss_hot, including the
+bench's 1 kOhm of source resistance (noise bench). ngspice has no periodic noise analysis, so
+this is an estimate from .noise with the steering held.
+
+The filters settle in about 56 us at tt after the supply ramp (settle bench), and the IP needs
+its reset released no earlier than 100 us after VDD is up. Whole-circuit benches start from a DC
+operating point with a DC supply, so the filters start settled there.
 
 Calibration
 -----------
 
 The plan's single trim acts as an input offset in both steering states, so it cannot remove a
 current that appears in z and zc with the same sign, such as the difference between the NMOS and
-PMOS tails of an Arbel-Goldminz stage. We use two trim DACs instead. Trim A injects into the
-source of the NMOS cascode of z (node TRIMZ), trim B into that of zc (TRIMZC). Each acts only on
-its own output, and each output carries the signal in one half-wave only, so searching trim A in
-state A and then trim B in state B nulls each half-wave on its own path. The same pair of codes
-also absorbs the systematic error after the steering (Req against its replica, gmS), which the
-single trim could only share between the states.
+PMOS tail currents of an Arbel-Goldminz stage. We use two trim DACs. Trim A injects into the
+source of the PMOS cascode of z (node TRIMZ, near 1.6 V), trim B into that of zc (TRIMZC). Each
+acts only on its own output, and each output carries the signal in one half-wave only, so
+searching trim A in state A and then trim B in state B nulls each half-wave on its own path,
+including the offset current at XP.
 
 The FSM runs two six-bit searches. A decision is 7 cycles of the 10 MHz clock: one cycle applies
 the trial code with CAVG in reset, five integrate, and the last strobes the comparator. The FSM
-keeps the bit when the comparator reports XP above VREF, which means the trial code is still too
-low.
+keeps the bit when the comparator reports XP above VREF, which means that the trial code is
+still too low.
 
 ====== =======================================================
 Cycles What happens
@@ -64,62 +114,34 @@ Cycles What happens
 ====== =======================================================
 
 The first clock edge that sees reset released starts a one-cycle idle state, so done rises on
-the 88th rising edge after reset release, 87 clock periods after the first one (the cal bench
-prints the periods). With five cycles of integration the integrator gain is 5·T/(RL·CAVG),
-about 20 at tt and about 16.5 at ss_hot with RL and CAVG at their high ends, against the
-plan's 48 and 40 from twelve cycles. A comparator offset of 7 mV then costs 0.35 mV at tt and
-0.42 mV at ss_hot at the input, against the plan's 0.15 and 0.18 mV. The comparator's nominal
-offset is 1.25 mV.
+the 88th rising edge after reset release, 87 clock periods after the first one.
+
+In state A a 2 uA pedestal is drawn from z, so steering device 1 passes both signs of the error
+current, and a full 10 uA unit is pushed into zc for its dump; steering device 2 has its gate at
+VSS. State B swaps the roles. The MREF replica draws 2 uA in either state. When an error current
+larger than the pedestal turns the steering device off, M sits 2 uA times Req above MREF, and the
+comparator must still read the right sign against the offset current at XP. The pedestal is 2 uA
+for that reason. Every pedestal source stays on and is steered into a dump node while its state
+is off, so that the state changes do not kick VBN and VBP.
 
 A plain search ends on the highest code that still reads too low, which leaves up to one LSB of
 one sign. While CAL is high, half an LSB is drawn from the trim node of the forced output, so
-the search ends on the code nearest to the null. The rounding current is off whenever the
-input is connected, in the forced states too.
+the search ends on the code nearest to the null.
 
-In state A a 1 uA pedestal is drawn from z, so steering device 1 passes both signs of the error
-current, and a full 10 uA unit is pushed into zc for its dump, so zc keeps its level whatever
-its own error; steering device 2 has its gate at VSS. State B swaps the roles. The MREF replica
-draws 0.5 uA in either state.
-
-Trim DAC
---------
-
-The LSB current comes from a one-fifth PMOS replica of gmF's PMOS input pair, driven by an rppd
-fraction (1/26) of VREF. An NMOS replica of the same scale would be 0.8 um wide, and its
-narrow-width gm excess would set the LSB, so only the PMOS half is copied. Each DAC sinks a
-fixed 31.5 LSB from its TRIM node, and every bit is a cascoded PMOS source of 2^k LSB that is
-steered into TRIM when the bit is high and into VSS when it is low, so its output is
-(code - 31.5)·LSB, positive into the core. No device leaves saturation on a code change, so the
-output settles within 2 ns (trimdac_step bench). The LSB is 0.797 mV referred to the input at
-tt.
-
-Ports that differ from the plan
--------------------------------
+Ports
+-----
 
 =============== ==========================================================================================
 Subcircuit      Ports, in order
 =============== ==========================================================================================
-blurt_core      VDD VSS INP INN TRIMZ TRIMZC FA FB CAL M MREF VBP VBPC VBN VBNC
+blurt_core      VDD VSS INP INN TRIMZ TRIMZC Z ZC M MREF G1 G2 VGN VGP LPG LPU VBF VPC
+blurt_coreaux   VDD VSS TRIMZ TRIMZC Z ZC MREF FA FB CAL G1 G2 VGN VGP LPG LPU VBF VPC VBP VBPC VBN VBNC
+blurt_gms       VDD VSS M MREF XP XN VBP VBPC VBN VBNC
 blurt_afe       VDD VDDD VSS VREF PINP PINN VOUTP VOUTN CAL FA FB LDOFF CRST STRB TA0..TA5 TB0..TB5 COMP
 blurt_cal (rtl) clk rst_n comp, trim_a[5:0] trim_b[5:0] cal force_a force_b load_off cap_reset strobe done
 =============== ==========================================================================================
 
-The analog top carries 18 up shifters (six state and timing lines and twelve code bits) and one
-down shifter for the comparator.
-
-Current at tt
--------------
-
-The whole circuit draws about 0.68 mA from VDD at tt in normal operation, from the transient of
-the rect_200m bench on the schematic. The power bench gives the figure that is judged.
-
-Amplitude response
-------------------
-
-The amplitude sweep notes give the DC transfer ratio from 5 to 350 mV at 2 and 10 MHz at tt,
-from `make sweep` on the schematic. The small-signal gain G1·G2 is 1.07 (core_blk at tt),
-chosen above one because the input pairs of gmF and gmS compress by about 7% at 200 mV. So the
-ratio sits near 1.05 at 2 MHz for small inputs and near 0.98 at 200 mV. At 10 MHz the crossing
-costs a fixed charge in each half-cycle, so the ratio falls as the amplitude falls, to 0.97 at
-20 mV and 0.77 at 5 mV. Above 200 mV both input pairs leave their linear range, and the ratio
-is 0.84 at 350 mV.
+blurt_core is the drawn leaf, with the devices whose matching sets the offset and the gain.
+blurt_coreaux holds the filtered references, the gate drive of the steering devices, the
+pedestals and the rounding, and stays schematic. The analog top carries 18 up shifters (six state
+and timing lines and twelve code bits) and one down shifter for the comparator.
