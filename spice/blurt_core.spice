@@ -51,7 +51,7 @@ xrp VSS VGP r r sg13_hv_pmos w=80u l=0.5u ng=8 as=17p ad=13.6p ps=103u pd=82.7u
 xip M LPG ips VDD sg13_hv_pmos w=32u l=2u ng=2 as=10.9p ad=5.44p ps=65.4u pd=32.7u     ; 2 units
 xips VDD ips VSS rppd w=2u l=190u b=0
 xr2 M M VSS VSS sg13_hv_nmos w=10u l=4u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u
-xr1 VDD vc M VSS sg13_hv_nmos w=6.5u l=4u ng=2 as=2.21p ad=1.1p ps=14.4u pd=7.18u
+xr1 VDD vc M VSS sg13_hv_nmos w=6.3u l=4u ng=2 as=2.14p ad=1.07p ps=14u pd=6.98u
 
 * MREF REPLICA
 * A full-scale copy of Req, fed by one PMOS unit directly and one through the follower-gate
@@ -59,9 +59,9 @@ xr1 VDD vc M VSS sg13_hv_nmos w=6.5u l=4u ng=2 as=2.21p ad=1.1p ps=14.4u pd=7.18
 xim MREF LPG ims VDD sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 xims VDD ims VSS rppd w=2u l=380u b=0
 xr2r MREF MREF VSS VSS sg13_hv_nmos w=10u l=4u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u
-xr1r VDD vc MREF VSS sg13_hv_nmos w=6.5u l=4u ng=2 as=2.21p ad=1.1p ps=14.4u pd=7.18u
+xr1r VDD vc MREF VSS sg13_hv_nmos w=6.3u l=4u ng=2 as=2.14p ad=1.07p ps=14u pd=6.98u
 xvci vc LPU VDD VDD sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
-xvcd vc vc MREF VSS sg13_hv_nmos w=6.5u l=4u ng=2 as=2.21p ad=1.1p ps=14.4u pd=7.18u
+xvcd vc vc MREF VSS sg13_hv_nmos w=6.3u l=4u ng=2 as=2.14p ad=1.07p ps=14u pd=6.98u
 
 * WIRE ESTIMATES
 cwz Z VSS 20f

@@ -42,18 +42,42 @@ xri VGN VBP VDD VDD sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xgf VDD MREF VGP VSS sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 xgs VGP VBN VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* FORCED-STATE GATE LEVEL
+* In a forced state the steering device carries the 2 uA pedestal, and at VGN that would pull
+* z about 0.1 V below its free level. The sinks' output conductance then turns the step into a
+* trim error of several hundred nA at ss, 105 C, which the free state shows as rest current.
+* VGNA sits one pedestal-density gate drop above a copy of z's free level, so z stays put.
+* xgar is 1/8 of a steering device at 1/8 of the pedestal, xgap four xrp copies at 4x current.
+xgai VGNA VBP VDD VDD sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; four xri units
+xgar VGNA VGNA ra VSS sg13_hv_nmos w=5u l=0.6u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xgap VSS VGP ra ra sg13_hv_pmos w=320u l=0.5u ng=32 as=57.8p ad=54.4p ps=352u pd=331u
+
 * FORCE LOGIC
 xfai fab FA VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xfaip fab FA VDD VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfbi fbb FB VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xfbip fbb FB VDD VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* steering gate 1 follows VGN unless FB forces state B
-xt1n VGN fbb G1 VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xt1p VGN FB G1 VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* free = neither state forced
+xfrna free FA VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfrnb free FB VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfrpa frp FA VDD VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfrpb free FB frp VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfri freeb free VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfrip freeb free VDD VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* steering gate 1: VGN when free, VGNA in state A, off in state B
+xt1n VGN free G1 VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xt1p VGN freeb G1 VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa1n VGNA FA G1 VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa1p VGNA fab G1 VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xo1 G1 FB VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xt2n VGN fab G2 VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xt2p VGN FA G2 VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* steering gate 2: VGN when free, VGNA in state B, off in state A
+xt2n VGN free G2 VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xt2p VGN freeb G2 VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa2n VGNA FB G2 VSS sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa2p VGNA fbb G2 VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xo2 G2 FA VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PEDESTALS
