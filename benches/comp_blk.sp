@@ -37,12 +37,16 @@ cwclk clk 0 10f
 
 bdif dif 0 v=v(inp)-v(inn)
 
+.csparam vddv={vdd}
 .csparam vddh={vdd/2}
 
 .control
 save v(clk) v(out) v(dif) v(outd) i(vddc)
 foreach node ck tail p q oa ob sa1 sb1 sa sb outb na nb
   save v(xdut.{$node})
+end
+foreach node ing inb na nb
+  save v(xstrb.{$node})
 end
 
 * FIRST RUN, TRIP POINTS
@@ -64,17 +68,19 @@ echo "offset_mv = $&offset_mv"
 echo "hyst_mv = $&hyst_mv"
 
 * NODE EXTREMES
-* every net of the comparator, CLK and OUT included, over the ramps
+* every net of the comparator and of its clock shifter, CLK and OUT included, over the ramps
 let vhi = vecmax(v(out))
 let vlo = vecmin(v(out))
 foreach node ck tail p q oa ob sa1 sb1 sa sb outb na nb
   let vhi = vhi + (vecmax(v(xdut.{$node})) - vhi) * (vecmax(v(xdut.{$node})) gt vhi)
   let vlo = vlo + (vecmin(v(xdut.{$node})) - vlo) * (vecmin(v(xdut.{$node})) lt vlo)
 end
-foreach node clk
-  let vhi = vhi + (vecmax(v({$node})) - vhi) * (vecmax(v({$node})) gt vhi)
-  let vlo = vlo + (vecmin(v({$node})) - vlo) * (vecmin(v({$node})) lt vlo)
+foreach node ing inb na nb
+  let vhi = vhi + (vecmax(v(xstrb.{$node})) - vhi) * (vecmax(v(xstrb.{$node})) gt vhi)
+  let vlo = vlo + (vecmin(v(xstrb.{$node})) - vlo) * (vecmin(v(xstrb.{$node})) lt vlo)
 end
+let vhi = vhi + (vecmax(v(clk)) - vhi) * (vecmax(v(clk)) gt vhi)
+let vlo = vlo + (vecmin(v(clk)) - vlo) * (vecmin(v(clk)) lt vlo)
 set vhi_ramp = "$&vhi"
 set vlo_ramp = "$&vlo"
 
@@ -105,22 +111,26 @@ meas tran iidle avg i(vddc) from=1700n to=1900n
 let idd_idle_na=-iidle*1e9
 echo "idd_idle_na = $&idd_idle_na"
 
-* NODE EXTREMES
-* every net of the comparator, CLK and OUT included, over both runs
+* NODE EXCURSIONS
+* the same nets over both runs, beyond VDD and below VSS
 let vhi = vecmax(v(out))
 let vlo = vecmin(v(out))
 foreach node ck tail p q oa ob sa1 sb1 sa sb outb na nb
   let vhi = vhi + (vecmax(v(xdut.{$node})) - vhi) * (vecmax(v(xdut.{$node})) gt vhi)
   let vlo = vlo + (vecmin(v(xdut.{$node})) - vlo) * (vecmin(v(xdut.{$node})) lt vlo)
 end
-foreach node clk
-  let vhi = vhi + (vecmax(v({$node})) - vhi) * (vecmax(v({$node})) gt vhi)
-  let vlo = vlo + (vecmin(v({$node})) - vlo) * (vecmin(v({$node})) lt vlo)
+foreach node ing inb na nb
+  let vhi = vhi + (vecmax(v(xstrb.{$node})) - vhi) * (vecmax(v(xstrb.{$node})) gt vhi)
+  let vlo = vlo + (vecmin(v(xstrb.{$node})) - vlo) * (vecmin(v(xstrb.{$node})) lt vlo)
 end
-let vnode_max = vhi + ($vhi_ramp - vhi) * ($vhi_ramp gt vhi)
-let vnode_min = vlo + ($vlo_ramp - vlo) * ($vlo_ramp lt vlo)
-echo "vnode_max = $&vnode_max"
-echo "vnode_min = $&vnode_min"
+let vhi = vhi + (vecmax(v(clk)) - vhi) * (vecmax(v(clk)) gt vhi)
+let vlo = vlo + (vecmin(v(clk)) - vlo) * (vecmin(v(clk)) lt vlo)
+let vhi = vhi + ($vhi_ramp - vhi) * ($vhi_ramp gt vhi)
+let vlo = vlo + ($vlo_ramp - vlo) * ($vlo_ramp lt vlo)
+let over_vdd_mv = max((vhi - vddv)*1e3, 0)
+let under_vss_mv = max(-vlo*1e3, 0)
+echo "over_vdd_mv = $&over_vdd_mv"
+echo "under_vss_mv = $&under_vss_mv"
 
 * output levels
 meas tran out_high_v find v(out) at=1450n

@@ -18,8 +18,11 @@ xlpa oa ob VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xlpb ob oa VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * RESET TO VDD WHILE CLK IS LOW
+* On reset the losing side rises 3.3 V and its gate step lifted the winning side 88 mV above VDD, because
+* the regenerative PMOS that held it was turning off. The equalizer shares that step between oa and ob.
 xrsa oa ck VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; least channel charge
 xrsb ob ck VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xeq oa ck ob VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; equalizer, same charge into oa and ob
 xrsp p ck VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; holds p while the input pair turns on
 xrsq q ck VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -36,21 +39,24 @@ xcbn sb sb1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xcbp sb sb1 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SR LATCH
-* The stack node floats when the feedback device turns off above a set input that is already low,
-* and the feedback device then pulled it 0.4 V below VSS. That device is now small and on top,
-* and the node has its own capacitor.
+* With the feedback device off, a set input that falls again on a repeated decision left the stack node
+* floating, and the set device pushed it 0.12 V below VSS. A small PMOS on the set input now holds the
+* node at VDD whenever the set device is off. It cannot pull OUT down from there, so the logic is unchanged.
 xsap OUT sa VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsaq OUT outb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsam OUT outb na VSS sg13_hv_nmos w=0.35u l=0.6u ng=1 as=0.12p ad=0.12p ps=1.38u pd=1.38u      ; feedback
-xsan na sa VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; set
+xsan na sa VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; set, xsam limits the current anyway
+xsak na sa VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; keeper, small gate step on na
 xsbp outb sb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsbq outb OUT VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsbm outb OUT nb VSS sg13_hv_nmos w=0.35u l=0.6u ng=1 as=0.12p ad=0.12p ps=1.38u pd=1.38u
-xsbn nb sb VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsbn nb sb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsbk nb sb VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * NODE CAPACITORS
-* 15 to 24 fF against the few fF that each neighbouring gate couples in. With the clock filter they
-* raise the supply current at a 10 MHz strobe from about 4.5 to 8.5 uA.
+* 14 to 20 fF against the few fF that each neighbouring gate couples in. With the clock filter they
+* about double the supply current at a 10 MHz strobe. Without theirs, na and nb rose 77 mV above VDD
+* when the keeper turned off.
 xcp p VSS cap_cmim w=3.2u l=3.2u
 xcq q VSS cap_cmim w=3.2u l=3.2u
 xcoa oa VSS cap_cmim w=3.2u l=3.2u
@@ -59,8 +65,8 @@ xcout OUT VSS cap_cmim w=3.6u l=3.6u
 xcoutb outb VSS cap_cmim w=3.6u l=3.6u
 xcsa sa VSS cap_cmim w=3.6u l=3.6u
 xcsb sb VSS cap_cmim w=3.6u l=3.6u
-xcna na VSS cap_cmim w=4u l=4u
-xcnb nb VSS cap_cmim w=4u l=4u
+xcna na VSS cap_cmim w=3u l=3u
+xcnb nb VSS cap_cmim w=3u l=3u
 
 * WIRE ESTIMATES
 cw_ck ck VSS 2f
