@@ -69,7 +69,8 @@ print i_rest_na
 
 * HEADROOM ON M
 * the smallest margin beyond saturation of the devices that M's level sets, at rest and with
-* 200 mV of input, where M is lowest
+* 200 mV of input, where M is lowest. hs is the same for the sinks and the tail under z, which
+* follows M down at the peak.
 let hr = 10
 foreach dev xgms.xtp xgms.xp1 xgms.xp2 xgms.xop xgms.xon xcore.xip
   let hr = hr + (abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss]) - hr)*((abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss])) lt hr)
@@ -78,6 +79,11 @@ foreach dev xgms.xf1 xgms.xf2 xgms.xk1 xgms.xk2 xcore.xr1
   let hr = hr + (@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss] - hr)*((@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss]) lt hr)
 end
 set hr_rest = "$&hr"
+let hs = 10
+foreach dev xcore.xsz xcore.xszc xcore.xtn
+  let hs = hs + (@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss] - hs)*((@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss]) lt hs)
+end
+set hs_rest = "$&hs"
 alter vdif dc = 0.2
 op
 let hr = $hr_rest
@@ -89,6 +95,12 @@ foreach dev xgms.xf1 xgms.xf2 xgms.xk1 xgms.xk2 xcore.xr1
 end
 let hr_m_mv = hr*1000
 print hr_m_mv
+let hs = $hs_rest
+foreach dev xcore.xsz xcore.xszc xcore.xtn
+  let hs = hs + (@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss] - hs)*((@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss]) lt hs)
+end
+let hr_sink_mv = hs*1000
+print hr_sink_mv
 
 * IDLE STEERING DEVICE AT THE PEAK
 * with 200 mV of input one output sinks the signal and the other must pass nothing into M
@@ -128,12 +140,14 @@ let g1 = (dmp3 - dmp1 + dmn3 - dmn1)/0.04
 let g1_200m = (dmp20 + dmn20 - 2*dm0)/0.4
 let g2 = (dxp3 - dxp1)/(dmp3 - dmp1)
 let g1g2 = g1*g2
+let g1_ratio_200m = g1_200m/g1
 * dead band: where the straight part of each branch extrapolates to the rest level
 let dbp = 10m - (dmp1 - dm0)*0.02/(dmp3 - dmp1)
 let dbn = 10m - (dmn1 - dm0)*0.02/(dmn3 - dmn1)
 let deadband_mv = 500*(dbp + dbn)
 print g1
 print g1_200m
+print g1_ratio_200m
 print g2
 print g1g2
 print deadband_mv

@@ -54,7 +54,9 @@ rftb5 tb5_m tb5 50
 
 * RAMPS
 * each phase holds -R, ramps to +R and back; the two crossings are averaged to cancel the
-* output lag of RL and CAVG
+* output lag of RL and CAVG. The output falls with the input in state A and rises in state B, and
+* each crossing is taken in that direction, because the output can still be settling from the
+* previous phase through zero when a ramp starts.
 vdifsrc difsrc 0 pwl(0 0 11u 0 11.2u -40m 12.1u 40m 13u -40m 13.2u -40m 14.1u 40m 15u -40m
 + 15.2u -10m 16.1u 10m 17u -10m 17.2u -10m 18.1u 10m 19u -10m)
 .control
@@ -77,14 +79,14 @@ end
 let code_a = floor((lta0 + 2*lta1 + 4*lta2 + 8*lta3 + 16*lta4 + 32*lta5)/vdddc + 0.5)
 let code_b = floor((ltb0 + 2*ltb1 + 4*ltb2 + 8*ltb3 + 16*ltb4 + 32*ltb5)/vdddc + 0.5)
 let e = v(voutp) - v(vref)
-meas tran t1u when e=0 cross=1 td=11.2u
-meas tran t1d when e=0 cross=1 td=12.1u
-meas tran t2u when e=0 cross=1 td=13.2u
-meas tran t2d when e=0 cross=1 td=14.1u
-meas tran t3u when e=0 cross=1 td=15.2u
-meas tran t3d when e=0 cross=1 td=16.1u
-meas tran t4u when e=0 cross=1 td=17.2u
-meas tran t4d when e=0 cross=1 td=18.1u
+meas tran t1u when e=0 fall=1 td=11.2u
+meas tran t1d when e=0 rise=1 td=12.1u
+meas tran t2u when e=0 rise=1 td=13.2u
+meas tran t2d when e=0 fall=1 td=14.1u
+meas tran t3u when e=0 fall=1 td=15.2u
+meas tran t3d when e=0 rise=1 td=16.1u
+meas tran t4u when e=0 rise=1 td=17.2u
+meas tran t4d when e=0 fall=1 td=18.1u
 meas tran v1u find v(dif) at=t1u
 meas tran v1d find v(dif) at=t1d
 meas tran v2u find v(dif) at=t2u

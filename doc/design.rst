@@ -42,10 +42,10 @@ gmF tails       NMOS 200u/10u degenerated, PMOS 160u/2u                   100 uA
 Folds           PMOS 160u/2u, 38 um of rppd each                         100 uA each
 Output sinks    NMOS 200u/10u, 8 um of rppd each                          100 uA each
 Steering        NMOS 40u/0.6u, dumps PMOS 20u/0.5u                        19 nA at rest
-Req             diode 10u/4u, follower 6.5u/4u, two PMOS units into M     30 uA
+Req             diode 10u/4u, follower 6.3u/4u, two PMOS units into M     30 uA
 gmS             PMOS pair 100u/1u, 7 um of rppd each side                 90 uA a device
 gmS folds       NMOS 72u/2u degenerated, cascoded to XP and XN             180 uA each
-Load            RL 3.1 kOhm (rppd) to VREF, CAVG 10 pF (cmim)
+Load            RL 3.18 kOhm (rppd) to VREF, CAVG 10 pF (cmim)
 =============== ======================================================= =====================
 
 Each output feeds the source of a steering device (drain M) and of a PMOS dump device (drain
@@ -53,6 +53,15 @@ VSS, bulk to z). A replica chain of one steering device and one dump device at f
 size, in series at 76 nA, puts both gates at the edge of conduction, so each output rests with
 about 19 nA through both devices. The dump gate vgp follows MREF down by one NMOS gate drop, so
 z rests a fixed step below M.
+
+In a forced state the active steering device carries the 2 uA pedestal. With its gate at VGN,
+z then sat about 0.1 V below its free level, and the sinks' output conductance (about 4 uS at
+ss, 105 C, where the sink has 0.04 V beyond saturation) turned that step into a trim error. The
+free state showed it as 354 nA of rest current in each steering device. The forced gate
+therefore takes VGNA, which is one gate drop at the pedestal's current density above ra, a copy
+of z's free level made by a PMOS at the dump's rest density. z then keeps its level to within a
+few tens of mV through the nulls, and the rest current is 4 to 20 nA over the corners (core_blk,
+schematic).
 
 Req is a diode xr2 from M to VSS in parallel with a follower xr1 whose gate vc is set by a diode
 at xr1's own current density, stacked on MREF. The follower cancels the square law of the diode

@@ -49,6 +49,41 @@ Core and gmS
   constant near a microsecond, and the signal disturbs the rails through the mirrors' gate
   capacitance. Fix: the capacitors were taken out; the run then settles within 1 us.
 
+Core redesign for the corners
+-----------------------------
+
+- **M too high at the hot corners.** The first whole circuit rested M at 1.82 V at ss, 3.0 V,
+  105 C, because Req's diode ran at about ten times the bias unit's current density. gmS's PMOS
+  tail was left with 0.12 V, XP rested 62 mV below VREF and both searches ended on code 0
+  (cal at ss_hot). Fix: Req near the input pairs' current density and a PMOS-input folded gmS.
+  M now rests at 1.04 to 1.18 V, the smallest margin beyond saturation of the devices on M is
+  141 mV at ss_hot (core_blk), and the searches end on codes 31 and 31 there (cal at ss_hot,
+  nominal matching).
+- **Tenfold mirrors from the bias core.** The folded core's 100 uA sources mirrored VBN and VBP
+  at ten times the unit, so the beta multiplier's noise and the mismatch of its two reference
+  devices reached z multiplied. Fix: degenerated sources that mirror local diodes through RC
+  low-passes (LPG, VBF, LPU), and a gmS chain of its own.
+- **Reference filters disturbed by the pedestals.** Switching the pedestal sources off let their
+  drains collapse to a rail, and the charge kicked VBN and VBP, which the filtered references
+  then took several microseconds to forget. Fix: the pedestal sources stay on and are steered
+  into a dump node held near z's level.
+- **Slow sink gate filter.** VBF, filtered through a 0.5u/20u pass device and a 60u x 60u cmim,
+  moved with the swing of z through the sinks' drain capacitance and settled over several
+  microseconds after a change of amplitude. Fix: a 0.5u/1u pass device and 100u x 100u of NMOS
+  gate capacitance, about 1.5 us.
+- **Filter start-up.** The filtered references take about 56 us at tt to settle after the
+  supply ramp (settle bench). This is not a fault of the circuit, but it sets the least time from
+  power-up to reset release at 100 us, which the datasheet states.
+- **Forced-state step of z.** At ss_hot the free state kept 354 nA in each steering device
+  after both nulls (core_blk), against 19 nA by design. Cause: in a forced state the steering
+  device carries the 2 uA pedestal, which put z 0.08 V below its free level, where the output
+  sink had only 0.04 V beyond saturation and about 14 uS of output conductance. The null then
+  held a trim current that was wrong by that step times the conductance. Widening the dump
+  gate follower to lift z by 0.16 V gave 123 nA at ss_hot but left the idle device conducting
+  2.2 uA at the 200 mV peak at ss_cold, because the step between M and z rises with
+  temperature. Fix: the forced steering gate takes VGNA, one gate drop at the pedestal's
+  density above a copy of z's free level. The rest current is now 4 to 20 nA over the corners.
+
 Benches and tools
 -----------------
 

@@ -2,7 +2,7 @@
 .subckt blurt_core VDD VSS INP INN TRIMZ TRIMZC Z ZC M MREF G1 G2 VGN VGP LPG LPU VBF VPC
 
 * INPUT TAILS
-xtn ns VBF tnr VSS sg13_hv_nmos w=200u l=10u ng=10 as=40.8p ad=34p ps=244u pd=203u
+xtn ns VBF tnr VSS sg13_hv_nmos w=400u l=5u ng=20 as=74.8p ad=68p ps=448u pd=407u
 xtnr tnr VSS VSS rppd w=2u l=8u b=0
 xtp ps LPU VDD VDD sg13_hv_pmos w=160u l=2u ng=10 as=32.6p ad=27.2p ps=196u pd=163u
 
@@ -27,10 +27,11 @@ xcqz Z VPC TRIMZ TRIMZ sg13_hv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62u pd=4
 xcqzc ZC VPC TRIMZC TRIMZC sg13_hv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62u pd=41.4u
 
 * OUTPUT SINKS
-* Long and degenerated for output resistance and low noise within the 0.5 V that z leaves them.
-xsz Z VBF szr VSS sg13_hv_nmos w=200u l=10u ng=10 as=40.8p ad=34p ps=244u pd=203u
+* Degenerated for low noise. W/L of 80 keeps them saturated at the 200 mV peak at ss, 105 C,
+* where z falls to about 0.45 V; at 200u/10u they lost 9% of the signal there.
+xsz Z VBF szr VSS sg13_hv_nmos w=400u l=5u ng=20 as=74.8p ad=68p ps=448u pd=407u
 xszr szr VSS VSS rppd w=2u l=8u b=0
-xszc ZC VBF szcr VSS sg13_hv_nmos w=200u l=10u ng=10 as=40.8p ad=34p ps=244u pd=203u
+xszc ZC VBF szcr VSS sg13_hv_nmos w=400u l=5u ng=20 as=74.8p ad=68p ps=448u pd=407u
 xszcr szcr VSS VSS rppd w=2u l=8u b=0
 
 * STEERING AND DUMPS

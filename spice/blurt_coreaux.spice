@@ -18,7 +18,7 @@ xclpf LPG VDD cap_cmim w=60u l=60u
 
 xlp vbl LPG lpr VDD sg13_hv_pmos w=160u l=2u ng=10 as=32.6p ad=27.2p ps=196u pd=163u
 xlpr VDD lpr VSS rppd w=2u l=38u b=0
-xln vbl vbl lnr VSS sg13_hv_nmos w=200u l=10u ng=10 as=40.8p ad=34p ps=244u pd=203u
+xln vbl vbl lnr VSS sg13_hv_nmos w=400u l=5u ng=20 as=74.8p ad=68p ps=448u pd=407u
 xlnr lnr VSS VSS rppd w=2u l=8u b=0
 * VBF carries the sinks' gates, whose drains swing with z. A large gate capacitance and a short
 * pass device keep its filter near 1.5 us and shrink the step that the swing couples in.
@@ -51,6 +51,8 @@ xgs VGP VBN VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xgai VGNA VBP VDD VDD sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; four xri units
 xgar VGNA VGNA ra VSS sg13_hv_nmos w=5u l=0.6u as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xgap VSS VGP ra ra sg13_hv_pmos w=320u l=0.5u ng=32 as=57.8p ad=54.4p ps=352u pd=331u
+* The gate capacitance holds VGNA when an idle steering gate is switched onto it from VSS.
+xcgna VSS VGNA VSS VSS sg13_hv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 
 * FORCE LOGIC
 xfai fab FA VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -2,11 +2,11 @@
 .subckt blurt_load VSS XP XN VREF LDOFF CRST
 
 * RL ON XP
-xrlp XP nsp VSS rppd w=2u l=23.6u b=0                      ; 3.1k less the 70 Ohm switch
+xrlp XP nsp VSS rppd w=2u l=24.2u b=0                      ; 3.18k less the 70 Ohm switch
 xswp nsp LDOFF VREF VREF sg13_hv_pmos w=160u l=0.5u ng=16 as=30.6p ad=27.2p ps=186u pd=165u
 
 * RL ON XN
-xrln XN nsn VSS rppd w=2u l=23.6u b=0
+xrln XN nsn VSS rppd w=2u l=24.2u b=0
 xswn nsn VSS VREF VREF sg13_hv_pmos w=160u l=0.5u ng=16 as=30.6p ad=27.2p ps=186u pd=165u   ; always-on dummy
 
 * CAVG
