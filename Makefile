@@ -29,15 +29,21 @@ build/venv/bin/python:
 	build/venv/bin/pip install --quiet numpy matplotlib
 
 # LAYOUT
-# Magic leaves a script error in its log and still exits 0, so the log is searched.
-layout: build/layout/ccpair.gds
+# Magic leaves a script error in its log and still exits 0, so the log is searched. Its GDS
+# has no EXTBlock over rppd resistors, which extblock.py adds.
+layout: build/layout/ccpair.gds build/layout/blurt_core.gds
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	! grep '^Error' build/layout/$*.log
 	test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@ || { rm -f $@; false; }
+
+# picture of the core for the documents, committed
+doc/layout.png: build/layout/blurt_core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
 
 # DRC, LVS and extraction of the test cell through a configuration kept in build/, so that
 # CI, which runs every configuration in signoff/, never judges the test cell

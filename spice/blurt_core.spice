@@ -62,10 +62,4 @@ xr2r MREF MREF VSS VSS sg13_hv_nmos w=10u l=4u ng=2 as=3.4p ad=1.7p ps=21.4u pd=
 xr1r VDD vc MREF VSS sg13_hv_nmos w=6.5u l=4u ng=2 as=2.21p ad=1.1p ps=14.4u pd=7.18u
 xvci vc LPU VDD VDD sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 xvcd vc vc MREF VSS sg13_hv_nmos w=6.5u l=4u ng=2 as=2.21p ad=1.1p ps=14.4u pd=7.18u
-
-* WIRE ESTIMATES
-cwz Z VSS 20f
-cwzc ZC VSS 20f
-cwm M VSS 30f
-cwmr MREF VSS 20f
 .ends
