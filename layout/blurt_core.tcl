@@ -6,6 +6,44 @@ drc off
 cellname rename (UNNAMED) $cell
 load $cell
 
+# SIZES
+# One unit of each device of spice/blurt_core.spice: finger width, length and fingers. The
+# placement below fixes how many units make a device, given at the end of each line.
+
+set size(xtn) {20 10 2}     ;# 5 units
+set size(xsz) {20 10 2}     ;# 5 units, interleaved with xszc
+set size(xszc) {20 10 2}    ;# 5 units
+set size(xs1) {5 0.6 8}
+set size(xs2) {5 0.6 8}
+set size(xrn) {5 0.6 8}     ;# 4 units around xs1 and xs2
+set size(xr2) {5 4 2}
+set size(xr2r) {5 4 2}
+set size(xr1) {3.25 4 2}
+set size(xr1r) {3.25 4 2}
+set size(xvcd) {3.25 4 2}
+set size(xcpz) {10 1 4}
+set size(xcpzc) {10 1 4}
+set size(xcqz) {10 1 4}
+set size(xcqzc) {10 1 4}
+set size(xd1) {10 0.5 2}
+set size(xd2) {10 0.5 2}
+set size(xrp) {10 0.5 8}
+set size(xp1) {16 2 2}      ;# 2 units
+set size(xp2) {16 2 2}      ;# 2 units
+set size(xn1) {8 2 2}       ;# 2 units
+set size(xn2) {8 2 2}       ;# 2 units
+set size(xfpz) {16 2 2}     ;# 5 units
+set size(xfpzc) {16 2 2}    ;# 5 units
+set size(xip) {16 2 1}      ;# 2 units around xim
+set size(xim) {16 2 1}
+set size(xvci) {16 2 1}
+set size(xtp) {16 2 10}
+
+# Poly resistor bars as w and l. The degeneration bars are one each. xfpzr, xfpzcr, xips and
+# xims are chains of 2, 2, 10 and 20 long bars.
+set degeneration {2 8}
+set long {2 19}
+
 # HELPERS
 # Coordinates are in um, and every device is placed by its own origin.
 
@@ -118,6 +156,34 @@ proc tie_gates {units} {
     }
 }
 
+# a unit of a device, its columns alternating between an outer and an inner net
+proc unit {name device outer inner gate} {
+    global size
+    lassign $size($device) w l nf
+    set nets {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend nets [expr {$k % 2 ? $inner : $outer}]
+    }
+    list $name $w $l $nf $nets $gate
+}
+
+# a one-finger dummy of a device's size
+proc dummy {name device net} {
+    global size
+    lassign $size($device) w l
+    list $name $w $l 1 [list $net $net] dummy
+}
+
+# widest finger of some devices
+proc widest {args} {
+    global size
+    set w 0
+    foreach device $args {
+        set w [expr {max($w, [lindex $size($device) 0])}]
+    }
+    return $w
+}
+
 proc rail {kind base x1 x2} {
     if {$kind eq "substrate"} {
         set diffusion hvpsd
@@ -183,40 +249,43 @@ proc track_pin {name row net} {
 # From the bottom: the tail row, the two rows of sinks, the steering and Req row with the
 # degeneration bars of the tail and sinks, the row of separate wells under the output nodes
 # with the input pairs, the VDD well of the fold and Req sources, and the poly resistors.
-# VSS spines on metal1 run up both sides and tie every substrate rail.
+# VSS spines on metal1 run up both sides and tie every substrate rail. Each row is as tall as
+# its widest finger, and its gate tracks lie just above.
 
 set left 0.0
 set start 1.5
-set right 131.5
-set lpitch 22.6
+set ends {}
+set rails {}
 
 # TAIL AND SINKS
-# Source, drain, source units of two 20 um fingers, with one-finger dummies at the row ends.
-# The sinks are interleaved across two rows, so both have one centroid across the pair.
+# Source, drain, source units with one-finger dummies at the row ends. The sinks are
+# interleaved across two rows, so both have one centroid across the pair.
 
-set dummy20 {20 10 1 {VSS VSS} dummy}
-set tail {20 10 2 {tnr ns tnr} -}
-set sinka {20 10 2 {szr Z szr} -}
-set sinkb {20 10 2 {szcr ZC szcr} -}
-
-foreach {name base order} [list L0 0.0 {t t t t t} L1 $lpitch {b a b a b} L2 [expr {2 * $lpitch}] {a b a b a}] {
+set base 0.0
+foreach {name order} {
+    L0 {xtn xtn xtn xtn xtn}
+    L1 {xszc xsz xszc xsz xszc}
+    L2 {xsz xszc xsz xszc xsz}
+} {
+    set w [widest {*}$order]
     set tracks($name) [dict create tnr [expr {$base + 2.0}] ns [expr {$base + 2.6}] \
-        szr [expr {$base + 2.0}] Z [expr {$base + 6.0}] ZC [expr {$base + 15.0}] szcr [expr {$base + 19.0}] \
-        VBF [expr {$base + 21.645}]]
-    set units [list [concat ${name}d0 $dummy20]]
+        szr [expr {$base + 2.0}] Z [expr {$base + 6.0}] ZC [expr {$base + $w - 5.0}] \
+        szcr [expr {$base + $w - 1.0}] VBF [expr {$base + $w + 1.645}]]
+    set units [list [dummy ${name}d0 [lindex $order 0] VSS]]
     set index 0
-    foreach role $order {
-        set spec [dict get {t tail a sinka b sinkb} $role]
-        lappend units [concat ${name}u$index [set $spec]]
+    foreach device $order {
+        lassign [dict get {xtn {tnr ns} xsz {szr Z} xszc {szcr ZC}} $device] outer inner
+        lappend units [unit ${name}u$index $device $outer $inner -]
         incr index
     }
-    lappend units [concat ${name}d1 $dummy20]
-    rail substrate $base $left [expr {$right + 0.6}]
-    row $name sg13_hv_nmos $base $start 0.5 VSS $units
+    lappend units [dummy ${name}d1 [lindex $order end] VSS]
+    lappend ends [row $name sg13_hv_nmos $base $start 0.5 VSS $units]
+    lappend rails $base
     tie_gates [list ${name}u0 ${name}u1 ${name}u2 ${name}u3 ${name}u4]
     set x [column ${name}u0 1]
-    rect metal1 [expr {$x - 0.15}] [expr {[strip ${name}u0]}] [expr {$x + 0.15}] [expr {$base + 21.795}]
-    tap $name VBF $x [expr {$base + 21.645}]
+    rect metal1 [expr {$x - 0.15}] [strip ${name}u0] [expr {$x + 0.15}] [expr {$base + $w + 1.795}]
+    tap $name VBF $x [expr {$base + $w + 1.645}]
+    set base [expr {$base + $w + 2.6}]
 }
 
 # STEERING AND REQ
@@ -224,77 +293,77 @@ foreach {name base order} [list L0 0.0 {t t t t t} L1 $lpitch {b a b a b} L2 [ex
 # alternate in one row, each a source, drain, source unit, with the diode gates tied to their
 # drains on metal1.
 
-set sbase [expr {3 * $lpitch}]
+set sbase $base
+set w [widest xs1 xs2 xrn xr2 xr2r xr1 xr1r xvcd]
 set tracks(S) [dict create M [expr {$sbase + 2.0}] Z [expr {$sbase + 3.0}] ZC [expr {$sbase + 3.6}] \
     r [expr {$sbase + 4.5}] VGN [expr {$sbase + 5.4}] \
-    VDD [expr {$sbase + 2.7}] vc [expr {$sbase + 3.4}] MREF [expr {$sbase + 4.1}] G1 [expr {$sbase + 6.645}] G2 [expr {$sbase + 6.645}]]
-rail substrate $sbase $left [expr {$right + 0.6}]
+    VDD [expr {$sbase + 2.7}] vc [expr {$sbase + 3.4}] MREF [expr {$sbase + 4.1}] \
+    G1 [expr {$sbase + $w + 1.645}] G2 [expr {$sbase + $w + 1.645}]]
+lappend rails $sbase
 
-set replica {5 0.6 8 {r VGN r VGN r VGN r VGN r} {diode 1}}
-set steering [list \
-    {xsd0 5 0.6 1 {VSS VSS} dummy} \
-    [concat xrn1 $replica] [concat xrn2 $replica] \
-    {xs1 5 0.6 8 {Z M Z M Z M Z M Z} G1} \
-    {xs2 5 0.6 8 {ZC M ZC M ZC M ZC M ZC} G2} \
-    [concat xrn3 $replica] [concat xrn4 $replica] \
-    {xsd1 5 0.6 1 {VSS VSS} dummy}]
+set steering [list [dummy xsd0 xs1 VSS] \
+    [unit xrn1 xrn r VGN {diode 1}] [unit xrn2 xrn r VGN {diode 1}] \
+    [unit xs1 xs1 Z M G1] [unit xs2 xs2 ZC M G2] \
+    [unit xrn3 xrn r VGN {diode 1}] [unit xrn4 xrn r VGN {diode 1}] \
+    [dummy xsd1 xs2 VSS]]
 set x [row S sg13_hv_nmos $sbase $start 0.5 VSS $steering]
 
-set req {
-    {xqd0 5 4 1 {VSS VSS} dummy}
-    {xr2 5 4 2 {VSS M VSS} {diode 1}}
-    {xr2r 5 4 2 {VSS MREF VSS} {diode 1}}
-    {xr1 3.25 4 2 {VDD M VDD} -}
-    {xr1r 3.25 4 2 {VDD MREF VDD} -}
-    {xvcd 3.25 4 2 {vc MREF vc} {diode 0}}
-    {xqd1 3.25 4 1 {VSS VSS} dummy}
-}
+set req [list [dummy xqd0 xr2 VSS] \
+    [unit xr2 xr2 VSS M {diode 1}] [unit xr2r xr2r VSS MREF {diode 1}] \
+    [unit xr1 xr1 VDD M -] [unit xr1r xr1r VDD MREF -] \
+    [unit xvcd xvcd vc MREF {diode 0}] [dummy xqd1 xvcd VSS]]
 set x [row S sg13_hv_nmos $sbase [expr {$x + 2.0}] 0.5 VSS $req]
+lappend ends $x
 tie_gates {xr1 xr1r xvcd}
 
-# Degeneration of the tail and sinks, 8 um bars from VSS at the bottom, szr and szcr on
-# either side of tnr.
-set bar8 {w 2 l 8 guard 0 bar 0 vias 0}
-set ybar [expr {$sbase + 5.6}]
+# Degeneration of the tail and sinks, bars from VSS at the bottom, szr and szcr on either
+# side of tnr.
+lassign $degeneration bw bl
+set bar [list w $bw l $bl guard 0 bar 0 vias 0]
+set bottom [expr {$sbase + 1.36}]
+set top [expr {$bottom + $bl + 0.48}]
+set ybar [expr {($bottom + $top) / 2.0}]
 set index 0
 foreach {net rows} {VSS {} szr {L1 L2} tnr L0 szcr {L1 L2} VSS {}} {
-    set bx [expr {$x + 1.5 + 3 * $index}]
-    device rppd xdeg$index $bx $ybar $bar8
-    set bottom [expr {$ybar - 4.24}]
-    set top [expr {$ybar + 4.24}]
-    rect metal1 [expr {$bx - 0.98}] [expr {$sbase + 0.5}] [expr {$bx - 0.72}] $bottom
+    set bx [expr {$x + 1.5 + ($bw + 1) * $index}]
+    device rppd xdeg$index $bx $ybar $bar
+    set cx [expr {$bx - $bw / 2.0 + 0.02}]
+    rect metal1 $cx [expr {$sbase + 0.5}] [expr {$cx + 0.26}] $bottom
     if {$net eq "VSS"} {
-        rect metal1 [expr {$bx - 0.98}] $bottom [expr {$bx - 0.72}] $top
+        rect metal1 $cx $bottom [expr {$cx + 0.26}] $top
     } else {
         riser $net $bx [concat $top $rows]
     }
     incr index
 }
+lappend ends [expr {$bx + $bw / 2.0}]
 
 # OUTPUT WELLS AND INPUT PAIRS
 # Every cascode, dump and the replica dump has its own NWell on its bulk net: the
 # cascodes' sources, Z, ZC and r. The input pairs are common-centroid, A B B A between
 # dummies, the PMOS pair in its own well on ps.
 
-set pbase [expr {$sbase + 7.6}]
+set pbase [expr {$sbase + $w + 2.6}]
+set wcascode [widest xcpz xcqz xd1 xrp xd2 xcqzc xcpzc]
+set wpair [widest xp1 xp2 xn1 xn2]
 set tracks(P1) [dict create Z [expr {$pbase + 2.0}] ZC [expr {$pbase + 2.0}] ns [expr {$pbase + 2.0}] \
     VSS [expr {$pbase + 3.0}] r [expr {$pbase + 4.0}] bz [expr {$pbase + 5.0}] bzc [expr {$pbase + 6.2}] \
     TRIMZ [expr {$pbase + 7.4}] TRIMZC [expr {$pbase + 8.6}] ps [expr {$pbase + 9.8}] \
-    VPC [expr {$pbase + 11.645}] VGP [expr {$pbase + 12.245}] \
-    INP [expr {$pbase + 17.645}] INN [expr {$pbase + 18.245}]]
+    VPC [expr {$pbase + $wcascode + 1.645}] VGP [expr {$pbase + $wcascode + 2.245}] \
+    INP [expr {$pbase + $wpair + 1.645}] INN [expr {$pbase + $wpair + 2.245}]]
 
 set x $start
-foreach {unit nf l rail nets gate} {
-    xcpz 4 1 bz {bz Z bz Z bz} VPC
-    xcqz 4 1 TRIMZ {TRIMZ Z TRIMZ Z TRIMZ} VPC
-    xd1 2 0.5 Z {VSS Z VSS} -
-    xrp 8 0.5 r {r VSS r VSS r VSS r VSS r} VGP
-    xd2 2 0.5 ZC {VSS ZC VSS} -
-    xcqzc 4 1 TRIMZC {TRIMZC ZC TRIMZC ZC TRIMZC} VPC
-    xcpzc 4 1 bzc {bzc ZC bzc ZC bzc} VPC
+foreach {device rail outer inner gate} {
+    xcpz bz bz Z VPC
+    xcqz TRIMZ TRIMZ Z VPC
+    xd1 Z VSS Z -
+    xrp r r VSS VGP
+    xd2 ZC VSS ZC -
+    xcqzc TRIMZC TRIMZC ZC VPC
+    xcpzc bzc bzc ZC VPC
 } {
-    set x [row P1 sg13_hv_pmos $pbase [expr {$x + 0.62}] 0 $rail [list [list $unit 10 $l $nf $nets $gate]]]
-    lassign [well $pbase $unit $unit] x1 x2
+    set x [row P1 sg13_hv_pmos $pbase [expr {$x + 0.62}] 0 $rail [list [unit $device $device $outer $inner $gate]]]
+    lassign [well $pbase $device $device] x1 x2
     rail well $pbase $x1 $x2
     set x [expr {$x + 0.62 + 1.8}]
 }
@@ -302,54 +371,53 @@ tie_gates {xcpz xcqz}
 tie_gates {xd1 xrp xd2}
 tie_gates {xcqzc xcpzc}
 
-set pdummy {16 2 1 {ps ps} dummy}
-set ppair [list [concat xpd0 $pdummy] \
-    {xp1a 16 2 2 {ps TRIMZC ps} INP} {xp2a 16 2 2 {ps TRIMZ ps} INN} \
-    {xp2b 16 2 2 {ps TRIMZ ps} INN} {xp1b 16 2 2 {ps TRIMZC ps} INP} \
-    [concat xpd1 $pdummy]]
+set ppair [list [dummy xpd0 xp1 ps] \
+    [unit xp1a xp1 ps TRIMZC INP] [unit xp2a xp2 ps TRIMZ INN] \
+    [unit xp2b xp2 ps TRIMZ INN] [unit xp1b xp1 ps TRIMZC INP] \
+    [dummy xpd1 xp1 ps]]
 set x [row P1 sg13_hv_pmos $pbase [expr {$x + 0.62}] 0.3 ps $ppair]
 lassign [well $pbase xpd0 xpd1] x1 x2
 rail well $pbase $x1 $x2
 
-set ndummy {8 2 1 {VSS VSS} dummy}
-set npair [list [concat xnd0 $ndummy] \
-    {xn1a 8 2 2 {ns bzc ns} INP} {xn2a 8 2 2 {ns bz ns} INN} \
-    {xn2b 8 2 2 {ns bz ns} INN} {xn1b 8 2 2 {ns bzc ns} INP} \
-    [concat xnd1 $ndummy]]
+set npair [list [dummy xnd0 xn1 VSS] \
+    [unit xn1a xn1 ns bzc INP] [unit xn2a xn2 ns bz INN] \
+    [unit xn2b xn2 ns bz INN] [unit xn1b xn1 ns bzc INP] \
+    [dummy xnd1 xn1 VSS]]
 set x1 [expr {$x + 0.62 + 0.8}]
 set x [row P1 sg13_hv_nmos $pbase $x1 0.5 VSS $npair]
 rail substrate $pbase $x1 $x
+lappend ends $x
 
 # VDD WELL
 # The folds alternate A B B A A B B A A B, and the Req sources put the MREF unit between
 # the two M units.
 
-set vbase [expr {$pbase + 20.4}]
+set vbase [expr {$pbase + $wpair + 4.4}]
+set w [widest xfpz xfpzc xip xim xvci xtp]
 set tracks(P2) [dict create fzr [expr {$vbase + 2.0}] bz [expr {$vbase + 5.0}] \
     bzc [expr {$vbase + 8.0}] fzcr [expr {$vbase + 11.0}] M [expr {$vbase + 2.0}] \
     MREF [expr {$vbase + 5.0}] ips [expr {$vbase + 8.0}] ims [expr {$vbase + 11.0}] \
     vc [expr {$vbase + 2.0}] ps [expr {$vbase + 5.0}] \
-    LPG [expr {$vbase + 17.645}] LPU [expr {$vbase + 17.645}]]
+    LPG [expr {$vbase + $w + 1.645}] LPU [expr {$vbase + $w + 1.645}]]
 
-set vdummy {16 2 1 {VDD VDD} dummy}
-set folda {16 2 2 {fzr bz fzr} -}
-set foldb {16 2 2 {fzcr bzc fzcr} -}
-set units [list [concat xfd0 $vdummy]]
+set units [list [dummy xfd0 xfpz VDD]]
 set index 0
-foreach role {a b b a a b b a a b} {
-    lappend units [concat xf$index [set fold$role]]
+foreach device {xfpz xfpzc xfpzc xfpz xfpz xfpzc xfpzc xfpz xfpz xfpzc} {
+    lassign [dict get {xfpz {fzr bz} xfpzc {fzcr bzc}} $device] outer inner
+    lappend units [unit xf$index $device $outer $inner -]
     incr index
 }
-lappend units [concat xfd1 $vdummy]
+lappend units [dummy xfd1 xfpzc VDD]
 set x [row P2 sg13_hv_pmos $vbase $start 0.3 VDD $units]
 tie_gates {xf0 xf1 xf2 xf3 xf4 xf5 xf6 xf7 xf8 xf9}
 
-set sources [list [concat xid0 $vdummy] \
-    {xipa 16 2 1 {ips M} -} {xim 16 2 1 {ims MREF} -} {xipb 16 2 1 {M ips} -} \
-    [concat xid1 $vdummy] \
-    {xvci 16 2 1 {vc VDD} LPU} \
-    {xtp 16 2 10 {VDD ps VDD ps VDD ps VDD ps VDD ps VDD} -}]
+set sources [list [dummy xid0 xip VDD] \
+    [unit xipa xip ips M -] [unit xim xim ims MREF -] [unit xipb xip M ips -] \
+    [dummy xid1 xip VDD] \
+    [unit xvci xvci vc VDD LPU] \
+    [unit xtp xtp VDD ps -]]
 set x [row P2 sg13_hv_pmos $vbase [expr {$x + 0.3}] 0.3 VDD $sources]
+lappend ends $x
 tie_gates {xipa xim xipb}
 tie_gates {xvci xtp}
 lassign [well $vbase xfd0 xtp] vleft vright
@@ -357,28 +425,35 @@ rail well $vbase $vleft $vright
 
 foreach unit {xf0 xim} {
     set ux [lindex $at($unit) 0]
-    rect metal1 [expr {$ux - 0.15}] [strip $unit] [expr {$ux + 0.15}] [expr {$vbase + 17.795}]
-    tap P2 LPG $ux [expr {$vbase + 17.645}]
+    rect metal1 [expr {$ux - 0.15}] [strip $unit] [expr {$ux + 0.15}] [expr {$vbase + $w + 1.795}]
+    tap P2 LPG $ux [expr {$vbase + $w + 1.645}]
+}
+
+# SUBSTRATE RAILS
+set right [expr {[tcl::mathfunc::max {*}$ends] + 0.34}]
+foreach base $rails {
+    rail substrate $base $left [expr {$right + 0.6}]
 }
 
 # RESISTORS
-# 19 um bars at a 3 um pitch: the fold pair A B B A, then ips and ims interleaved B A B,
-# ten times, so each chain has the array's centroid. Every chain starts from VDD and ends on
-# the bottom, next to the VDD well.
+# Long bars at a pitch of one bar and 1 um: the fold pair A B B A, then ips and ims
+# interleaved B A B, ten times, so each chain has the array's centroid. Every chain starts
+# from VDD and ends on the bottom, next to the VDD well.
 
-set rb [expr {$vbase + 30.0}]
-set rtop [expr {$rb + 9.74}]
-set rbottom [expr {$rb - 9.74}]
+lassign $long rw rl
+set rbottom [expr {$vbase + $w + 4.26}]
+set rtop [expr {$rbottom + $rl + 0.48}]
+set rb [expr {($rbottom + $rtop) / 2.0}]
 set tracks(R) [dict create VDD [expr {$rbottom - 0.6}]]
 set rx0 2.7
-set bar19 {w 2 l 19 guard 0 bar 0 vias 0}
+set bar [list w $rw l $rl guard 0 bar 0 vias 0]
 for {set p 0} {$p < 36} {incr p} {
-    device rppd xbar$p [expr {$rx0 + 3 * $p}] $rb $bar19
+    device rppd xbar$p [expr {$rx0 + ($rw + 1) * $p}] $rb $bar
 }
 
 proc barx {p} {
-    global rx0
-    expr {$rx0 + 3 * $p}
+    global rx0 rw
+    expr {$rx0 + ($rw + 1) * $p}
 }
 
 proc head {p end} {
