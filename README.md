@@ -20,6 +20,13 @@ is held near one at a design gain of one.
  comp (StrongARM): XP against VREF ─ COMP ─ blurt_cal (SystemVerilog, VDDD) ─ 18 level shifters
 ```
 
+The gmF core, its steering devices and Req are drawn (blurt_core, 132.6 um by 136.8 um), and
+every other block is still a schematic. From the top, the picture shows the resistor array, the
+VDD well, the output wells with the input pairs, the steering and Req row, and the three rows of
+tail and sinks. The layout notes are in layout/README.md.
+
+![Layout of blurt_core](doc/layout.png)
+
 ## Results
 
 Every figure below comes from the schematic (no layout is extracted yet), from
@@ -77,5 +84,6 @@ configuration in `signoff/`:
 | benches/ | ngspice decks, one for each row, and block benches |
 | scripts/rho_dc.py | DC transfer ratio from a waveform, the post script of the rect benches |
 | signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
-| tests/ | tests of the script, their generated cases, and the planted fault |
+| layout/ | Magic scripts of the drawn cells, with the layout notes |
+| tests/ | tests of the scripts and of the drawn core, their generated cases, and the planted faults |
 | doc/ | design notes, design review, failure notes, amplitude sweep |

@@ -13,13 +13,74 @@ NWell, a substrate tie under the row, a well tie over the mirror and six labelle
 schematic, layout/ccpair.spice, is hand-written. The rule checker's tests also draw it, as a real
 layout that must pass, and move its tie or add a line beside its rail to make it fail.
 
+## blurt_core
+
+blurt_core.tcl draws the gmF core, its steering devices and Req with the MREF replica, which
+are the devices whose matching sets the rectifier's offset and gain. The references, gate drive
+and pedestals stay on the schematic in blurt_coreaux. The cell is 132.6 um by 136.8 um
+(18,146 um²) and holds 35 devices once LVS has merged the fingers.
+
+| Row, from the bottom | Devices | Arrangement |
+|---|---|---|
+| L0 | tail xtn | five units |
+| L1, L2 | sinks xsz and xszc | five units each, B A B A B over A B A B A |
+| S | steering xs1 and xs2 with the gate replica xrn, Req (xr2, xr1), its replica (xr2r, xr1r), xvcd, degeneration bars of xtn, xsz and xszc | xrn split into four units around xs1 and xs2 |
+| P1 | cascodes, dumps xd1 and xd2, replica dump xrp, both input pairs | an NWell on each bulk net, pairs A B B A |
+| P2 | folds xfpz and xfpzc, Req sources xip and xim, xvci, PMOS tail xtp | one VDD well, folds A B B A A B B A A B, xim between the two units of xip |
+| R | 36 rppd bars of the fold, ips and ims chains | fold pair A B B A, then ips and ims interleaved B A B ten times |
+
+Every row ends in a one-finger dummy on each side, and the resistor array in a VSS dummy bar.
+The matching follows from the placement:
+
+- The input pairs, the sinks and the folds are common-centroid, so a gradient across the cell
+  moves z and zc alike.
+- xs1 and xs2 sit side by side in the middle of their gate replica, so the rest current of each
+  output follows the replica.
+- Req and its replica alternate in one row, and the sources of M and MREF are interleaved, so
+  MREF tracks the resting level of M.
+- The ips and ims chains both have the centroid of the resistor array.
+
+Drains and sources leave each unit as metal1 columns, every row has its own metal2 tracks, and
+metal3 risers join a net's tracks across rows. VSS spines on metal1 run up both sides and tie
+every substrate rail. Each port is labelled at the left end of its metal2 track, VDD on the
+rail of the VDD well and VSS on the left spine.
+
+### Sizes
+
+The top of the script has one line for each device of spice/blurt_core.spice, giving the
+finger width, length and fingers of one unit, and two lines for the lengths of the bars. The
+schematic is the reference. A new w or l there is an edit of that line here, and LVS compares
+the two. Rows grow or shrink with their widest finger and the spines follow the longest row.
+Only a change in the number of units needs the placement edited. We drew the core with wider
+fingers in every row (xs1 and xs2 at 6 um, xtn at 22 um and 8 um long, xcpz at 12 um, the PMOS
+pair at 18 um, 17 um bars) and with narrower ones (xs1 and xs2 at 4 um, sinks at 16 um, folds
+at 14 um, an NMOS pair 1.5 um long, 10 um degeneration bars), and both passed DRC and LVS
+against a schematic edited to match.
+
+### Wiring capacitance
+
+Extraction gives 1,489 fF of wiring in all. On the nodes that set the rectifier's speed:
+
+| Net | Wiring (fF) | Largest part |
+|---|---|---|
+| Z | 43.8 | 21.0 to VBF, in the sink rows |
+| ZC | 42.5 | 19.0 to VBF, in the sink rows |
+| M | 27.9 | 7.8 to VSS |
+| MREF | 18.1 | 6.2 to VSS, 5.3 to vc |
+| ns | 42.2 | 15.2 to VBF, 13.8 to tnr |
+| ps | 51.0 | 16.2 to INP, 15.6 to INN |
+
 ## Running
 
 | Command | What it does | Time on the test cell |
 |---|---|---|
-| `make layout` | Magic draws build/layout/ccpair.gds | 0.5 s |
+| `make layout` | Magic draws build/layout/ccpair.gds and blurt_core.gds, and extblock.py adds EXTBlock over the rppd bars | 1 s |
 | `make layout-check` | own rules, then signoff drc, lvs and pex, then `signoff extract` | 10 s |
-| `make test` | includes the rule checker's tests on drawn cases and on ccpair | 10 s |
+| `signoff run signoff/blurt_core.toml --only drc,lvs,pex` | checks and extracts the core | 12 s |
+| `signoff run signoff/blurt_core.toml --only faults` | plants the missing via2 of tests/faults/core_missing_via.patch, which LVS must catch | 5 s |
+| `signoff run signoff/blurt_core.toml --only spec` | rect_200m at the four corners on the extracted core | 12 min |
+| `make doc/layout.png` | the picture of the core for the documents, with implants and markers hidden | 2 s |
+| `make test` | includes the rule checker's tests on drawn cases, on ccpair and on blurt_core | 10 s |
 
 `make layout-check` writes its own configuration of kind analog, build/layout/ccpair.toml, so
 that CI, which judges every configuration in signoff/, never runs the test cell. The times below
@@ -82,6 +143,7 @@ The names must equal the schematic's ports, which also give their order.
 | M1.a at a corner where a metal1 stub met the gate strip 0.105 um off its edge (Euclidean width 0.14 um) | The stub starts level with the strip's edge. |
 | The generator's own vias break M2.d (metal2 area) on small devices (w 2 l 0.5 nf 2, w 0.5 l 0.6) and M2.b (metal2 space) on multi-finger ones (w 16 nf 10, w 5 nf 16, ccols 2) | Draw without them and route in the script. The multi-finger devices then passed. |
 | Without vias, the same small devices left unrouted still break M1.d (metal1 area) at their gate and terminal pads | The routing must extend every pad of a small device. This was not tried here, since ccpair has no device that small. |
+| Magic writes rppd without EXTBlock (111/0), which the kit's DRC and Magic's own GDS input need to see a resistor | layout/extblock.py adds it 0.18 um around the resistor's poly after every build. |
 | Magic exits with 0 after an error in the script | The make rule searches the log for `Error` and checks that the GDS was written. |
 | `magic::gencell` places by the bounding box | Make the cell and place it by its origin with `getcell`. |
 | The first generator call under `-dnull` prints "Box tool must be present" | Harmless, the cell is complete. |
