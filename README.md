@@ -29,17 +29,18 @@ tail and sinks. The layout notes are in layout/README.md.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from
+Every figure below but rho_200m_10M comes from the schematic, from
 `signoff sim signoff/blurt.toml BENCH --corner CORNER` runs of this design on 2026-12-25 and
 from the `signoff run` of `.ci/run` on a clean clone (1058 s in all), whose only failure outside
 the pending list was a pending row for trim_range, met at every corner and since removed; the offset
-figures are over the 20 fixed-seed mismatch samples at tt. signoff/pending lists every row that
-is not met.
+figures are over the 20 fixed-seed mismatch samples at tt. rho_200m_10M comes from the
+extracted core in `signoff run signoff/blurt_core.toml --only spec`, whose row
+core_rho_200m_10M runs the same bench. signoff/pending lists every row that is not met.
 
 | Row | Limit | Figure | Corner | Bench | Status |
 |---|---|---|---|---|---|
 | rho_200m_10M_tt | 0.93 to 1.05 | 0.980 | tt | rect_200m | met |
-| rho_200m_10M | 0.93 to 1.05, extracted core | 0.927 to 1.042 | all four | rect_200m | missed at ss_cold, no layout yet |
+| rho_200m_10M | 0.93 to 1.05, extracted core | 0.940 to 0.999 | tt, ss_cold, ff_cold | rect_200m | met there, no settled value at ss_hot |
 | rho_20m_2M | at least 0.90 | 1.056 | tt | rect_20m | met at tt, missed at ss_hot (0.48) |
 | rho_20m_10M_stretch | at least 0.95 (stretch) | 0.973 | tt | rect_20m_10m | met at tt |
 | offset_residual_a | within 1.5 mV | -0.92 to +0.89 mV in 18 samples | tt | offset | 2 samples out of trim range |
@@ -55,8 +56,8 @@ is not met.
 
 The block bench core_blk gives G1 = 1.534, G2 = 0.698, a Req curvature of -0.04% over the
 0.3 V swing of M and a dead band of 0.20 mV with the steering free, at tt. The amplitude sweep
-is in the amplitude sweep notes. The model, the logic bench and flow, and the drawn core are later parts,
-and their rows stand on the pending list.
+is in the amplitude sweep notes. The model, the logic bench and flow are later parts, and their
+rows stand on the pending list.
 
 ## Set-up on a fresh machine
 

@@ -59,25 +59,28 @@ against a schematic edited to match.
 
 ### Wiring capacitance
 
-Extraction gives 1,489 fF of wiring in all. On the nodes that set the rectifier's speed:
+Extraction gives 1,429 fF of wiring in all. The columns of the tail and sinks are contacted over
+the middle 40% of each finger, and their tracks cross there. With full columns, Z and ZC carried
+43.8 fF and 42.5 fF, and ns 42.2 fF, most of it to VBF. The nodes that set the rectifier's speed
+now carry the following:
 
-| Net | Wiring (fF) | Largest part |
+| Net | Wiring (fF) | Largest parts |
 |---|---|---|
-| Z | 43.8 | 21.0 to VBF, in the sink rows |
-| ZC | 42.5 | 19.0 to VBF, in the sink rows |
-| M | 27.9 | 7.8 to VSS |
+| Z | 38.3 | 14.1 to VBF in the sink rows |
+| ZC | 37.1 | 12.4 to VBF in the sink rows |
+| M | 28.0 | 8.1 to VSS |
 | MREF | 18.1 | 6.2 to VSS, 5.3 to vc |
-| ns | 42.2 | 15.2 to VBF, 13.8 to tnr |
+| ns | 25.9 | 10.5 to VBF, 7.0 to VSS |
 | ps | 51.0 | 16.2 to INP, 15.6 to INN |
 
 ## Running
 
-| Command | What it does | Time on the test cell |
+| Command | What it does | Time |
 |---|---|---|
 | `make layout` | Magic draws build/layout/ccpair.gds and blurt_core.gds, and extblock.py adds EXTBlock over the rppd bars | 1 s |
 | `make layout-check` | own rules, then signoff drc, lvs and pex, then `signoff extract` | 10 s |
 | `signoff run signoff/blurt_core.toml --only drc,lvs,pex` | checks and extracts the core | 12 s |
-| `signoff run signoff/blurt_core.toml --only faults` | plants the missing via2 of tests/faults/core_missing_via.patch, which LVS must catch | 5 s |
+| `signoff run signoff/blurt_core.toml --only faults` | plants the missing via2 of tests/faults/core_missing_via.patch, which LVS must catch | 4 s |
 | `signoff run signoff/blurt_core.toml --only spec` | rect_200m at the four corners on the extracted core | 12 min |
 | `make doc/layout.png` | the picture of the core for the documents, with implants and markers hidden | 2 s |
 | `make test` | includes the rule checker's tests on drawn cases, on ccpair and on blurt_core | 10 s |
