@@ -1,7 +1,7 @@
 BLURT gmF core and gmS: G1, G2, Req curvature and dead band with the steering free
 
 xbias vdd 0 vbp vbpc vbn vbnc blurt_bias
-xcore vdd 0 inp inn trz trzc z zc m mref g1 g2 vgn vgp lpg lpu vbf vpc blurt_core
+xcore vdd 0 inp inn trz trzc z zc m mref g1c g2c vgn vgp lpg lpu vbf vpc blurt_core
 xcaux vdd 0 trz trzc z zc mref fa fb cal g1 g2 vgn vgp lpg lpu vbf vpc vbp vbpc vbn vbnc blurt_coreaux
 xgms vdd 0 m mref xp xn vbp vbpc vbn vbnc blurt_gms
 xload 0 xp xn vref ldoff crst blurt_load
@@ -20,6 +20,16 @@ vcal cal 0 0
 itz 0 trz 0
 itzc 0 trzc 0
 isig m 0 0
+
+* STEERING GATE SWITCHES
+* The drawn core's devices cannot be probed in its extraction, so a steering device's current is
+* read as the step of M when the bench turns that device off.
+bg1 g1c 0 v = v(g1)*(1 - v(off1))
+bg2 g2c 0 v = v(g2)*(1 - v(off2))
+voff1 off1 0 0
+voff2 off2 0 0
+cwg1 g1 0 50f
+cwg2 g2 0 50f
 .csparam vlogic = {vdd}
 * trim DAC outputs and the comparator input
 cwtrz trz 0 100f
@@ -62,56 +72,90 @@ let izb_run = izb
 alter itzc dc = $&izb_run
 alter vfb dc = 0
 
-* TRANSFER, STEERING FREE
-op
-let i_rest_na = (@n.xcore.xs1.nsg13_hv_nmos[ids] + @n.xcore.xs2.nsg13_hv_nmos[ids])*0.5e9
-print i_rest_na
+* REQ
+* chord resistance over the 0.3 V swing of M against the small-signal value at rest
+dc isig 0 80u 0.25u
+let vm = v(m)
+meas dc vm0 find vm at=0
+meas dc vm1 find vm at=1u
+meas dc isw when vm=vm0-0.3
+let r0 = (vm0 - vm1)/1u
+let rchord = 0.3/isw
+let req_kohm = r0/1000
+let req_curv_pct = 100*(rchord - r0)/r0
+print req_kohm
+print req_curv_pct
+set r0_keep = "$&r0"
 
-* HEADROOM ON M
-* the smallest margin beyond saturation of the devices that M's level sets, at rest and with
-* 200 mV of input, where M is lowest. hs is the same for the sinks and the tail under z, which
-* follows M down at the peak.
-let hr = 10
-foreach dev xgms.xtp xgms.xp1 xgms.xp2 xgms.xop xgms.xon xcore.xip
-  let hr = hr + (abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss]) - hr)*((abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss])) lt hr)
-end
-foreach dev xgms.xf1 xgms.xf2 xgms.xk1 xgms.xk2 xcore.xr1
-  let hr = hr + (@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss] - hr)*((@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss]) lt hr)
-end
-set hr_rest = "$&hr"
-let hs = 10
-foreach dev xcore.xsz xcore.xszc xcore.xtn
-  let hs = hs + (@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss] - hs)*((@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss]) lt hs)
-end
-set hs_rest = "$&hs"
-alter vdif dc = 0.2
+* REST CURRENT
+* both steering devices off lift M by their rest current times Req
 op
-let hr = $hr_rest
-foreach dev xgms.xtp xgms.xp1 xgms.xp2 xgms.xop xgms.xon xcore.xip
-  let hr = hr + (abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss]) - hr)*((abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss])) lt hr)
-end
-foreach dev xgms.xf1 xgms.xf2 xgms.xk1 xgms.xk2 xcore.xr1
-  let hr = hr + (@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss] - hr)*((@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss]) lt hr)
+let m_free = v(m)
+set m_free_keep = "$&m_free"
+alter voff1 dc = 1
+alter voff2 dc = 1
+op
+let i_rest_na = (v(m) - $m_free_keep)/(2*$r0_keep)*1e9
+print i_rest_na
+alter voff1 dc = 0
+alter voff2 dc = 0
+
+* HEADROOM
+* the smallest margin beyond saturation of the devices that M's level sets, at rest and with
+* 200 mV of input, where M is lowest. gmS is schematic and probed directly. Req's source xip
+* takes its saturation voltage from xlud, the unit diode at its density. hs is the same for the
+* sinks and the NMOS tail under z, from their node voltages and the vdss of xln, the diode of
+* their own size, current and degeneration.
+let hr = 10
+let hs = 10
+repeat 2
+  foreach dev xgms.xtp xgms.xp1 xgms.xp2 xgms.xop xgms.xon
+    let hr = hr + (abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss]) - hr)*((abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss])) lt hr)
+  end
+  foreach dev xgms.xf1 xgms.xf2 xgms.xk1 xgms.xk2
+    let hr = hr + (@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss] - hr)*((@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss]) lt hr)
+  end
+  let hip = v(xcore.ips) - v(m) - abs(@n.xcaux.xlud.nsg13_hv_pmos[vdss])
+  let hr = hr + (hip - hr)*(hip lt hr)
+  let vdss_sink = @n.xcaux.xln.nsg13_hv_nmos[vdss]
+  let hsz = v(z) - v(xcore.szr) - vdss_sink
+  let hszc = v(zc) - v(xcore.szcr) - vdss_sink
+  let htn = v(xcore.ns) - v(xcore.tnr) - vdss_sink
+  let hs = hs + (hsz - hs)*(hsz lt hs)
+  let hs = hs + (hszc - hs)*(hszc lt hs)
+  let hs = hs + (htn - hs)*(htn lt hs)
+  set hr_keep = "$&hr"
+  set hs_keep = "$&hs"
+  alter vdif dc = 0.2
+  op
+  let hr = $hr_keep
+  let hs = $hs_keep
 end
 let hr_m_mv = hr*1000
 print hr_m_mv
-let hs = $hs_rest
-foreach dev xcore.xsz xcore.xszc xcore.xtn
-  let hs = hs + (@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss] - hs)*((@n.{$dev}.nsg13_hv_nmos[vds] - @n.{$dev}.nsg13_hv_nmos[vdss]) lt hs)
-end
 let hr_sink_mv = hs*1000
 print hr_sink_mv
 
 * IDLE STEERING DEVICE AT THE PEAK
 * with 200 mV of input one output sinks the signal and the other must pass nothing into M
-let ia = abs(@n.xcore.xs1.nsg13_hv_nmos[ids])
+let m_on = v(m)
+set m_on_keep = "$&m_on"
+alter voff1 dc = 1
+op
+let ia = abs(v(m) - $m_on_keep)/$r0_keep
 set ia_keep = "$&ia"
+alter voff1 dc = 0
 alter vdif dc = -0.2
 op
+let m_on = v(m)
+set m_on_keep = "$&m_on"
+alter voff2 dc = 1
+op
 let ia = $ia_keep
-let ib = abs(@n.xcore.xs2.nsg13_hv_nmos[ids])
+let ib = abs(v(m) - $m_on_keep)/$r0_keep
 let i_idle_na = 1e9*(ia + (ib - ia)*(ib gt ia))
 print i_idle_na
+alter voff2 dc = 0
 alter vdif dc = 0
 op
 let idd_ua = -i(vdd)*1e6
@@ -152,18 +196,5 @@ print g2
 print g1g2
 print deadband_mv
 
-* REQ
-* chord resistance over the 0.3 V swing of M against the small-signal value at rest
-dc isig 0 80u 0.25u
-let vm = v(m)
-meas dc vm0 find vm at=0
-meas dc vm1 find vm at=1u
-meas dc isw when vm=vm0-0.3
-let r0 = (vm0 - vm1)/1u
-let rchord = 0.3/isw
-let req_kohm = r0/1000
-let req_curv_pct = 100*(rchord - r0)/r0
-print req_kohm
-print req_curv_pct
 .endc
 .end

@@ -22,12 +22,15 @@ the corners. The core was therefore rebuilt around a lower M.
 
 * Req runs near the input pairs' current density, so M rests at 1.04 to 1.18 V over the corners
   and G1 = gmF·Req follows the constant-gm bias.
-* z must rest about 0.4 V below M, so that the idle steering device stays off when M falls by
-  0.3 V at the 200 mV peak. z therefore rests at 0.6 to 0.8 V, which leaves no room for a
-  cascoded NMOS sink under it.
+* z must rest well below M, so that the idle steering device stays off when M falls by 0.3 V
+  at the 200 mV peak. z rests 0.26 V (ss_cold) to 0.50 V (ss_hot) below M, at 0.67 to 0.84 V,
+  which leaves no room for a cascoded NMOS sink under it. The step between M and z grows with
+  temperature, because the dump's gate drop at its rest current falls faster than the
+  follower's. At the ss_cold peak the idle device still passes at most 61 nA, forward.
 * Both halves of gmF reach z from above through PMOS cascodes. The NMOS pair folds into
   degenerated PMOS sources (node bz) and the PMOS pair drains straight into its cascode (node
-  TRIMZ). z's only NMOS device is a long, degenerated sink of 100 uA per output.
+  TRIMZ). z's only NMOS device is a degenerated sink of 100 uA per output at W/L 80, so it stays
+  saturated when z falls to about 0.45 V at the 200 mV peak at ss_hot.
 * M is too low for an NMOS input pair in gmS, so gmS is a degenerated PMOS pair folded into
   NMOS sinks and cascoded up to XP and XN, with degenerated PMOS sources at XP and XN.
 
@@ -38,9 +41,9 @@ Signal path
 Stage           Devices                                                 Current at tt
 =============== ======================================================= =====================
 gmF pairs       NMOS 32u/2u and PMOS 64u/2u, four fingers each            50 uA a device
-gmF tails       NMOS 200u/10u degenerated, PMOS 160u/2u                   100 uA each
+gmF tails       NMOS 400u/5u degenerated, PMOS 160u/2u                    100 uA each
 Folds           PMOS 160u/2u, 38 um of rppd each                         100 uA each
-Output sinks    NMOS 200u/10u, 8 um of rppd each                          100 uA each
+Output sinks    NMOS 400u/5u, 8 um of rppd each                           100 uA each
 Steering        NMOS 40u/0.6u, dumps PMOS 20u/0.5u                        19 nA at rest
 Req             diode 10u/4u, follower 6.3u/4u, two PMOS units into M     30 uA
 gmS             PMOS pair 100u/1u, 7 um of rppd each side                 90 uA a device
@@ -87,6 +90,12 @@ degenerated with rppd and mirrors a local diode through an RC low-pass.
   and the output-source diode from the fold diode, so the current balance at XP is a ratio of
   local devices.
 
+The local references take the tenfold mirrors out of the bias core's path, but not every single
+device. The 4u/2u NMOS unit xlu that feeds LPG and the bias core's own diode xmn1 still set the
+ratio of the LPG-derived currents to the PMOS tail, which takes LPU from VBP. Applying 1-sigma
+threshold offsets one device at a time, the review of the redesign found 2.95 mV sigma at tt
+before calibration, 70% of it from these two devices. That is well inside the trim's 25 mV.
+
 The .noise estimate with the steering held in state A is 29.3 nV/rtHz at ss_hot, including the
 bench's 1 kOhm of source resistance (noise bench). ngspice has no periodic noise analysis, so
 this is an estimate from .noise with the steering held.
@@ -104,7 +113,10 @@ PMOS tail currents of an Arbel-Goldminz stage. We use two trim DACs. Trim A inje
 source of the PMOS cascode of z (node TRIMZ, near 1.6 V), trim B into that of zc (TRIMZC). Each
 acts only on its own output, and each output carries the signal in one half-wave only, so
 searching trim A in state A and then trim B in state B nulls each half-wave on its own path,
-including the offset current at XP.
+including the offset current at XP. That correction reaches M only while a steering device
+conducts. With no input both devices rest near 19 nA, the correction current goes to the dumps,
+and the offset current at XP shows at the output (2.46 mV at tt in the review of the redesign).
+It is an offset at zero input only, and the rho rows include whatever it adds under signal.
 
 The FSM runs two six-bit searches. A decision is 7 cycles of the 10 MHz clock: one cycle applies
 the trial code with CAVG in reset, five integrate, and the last strobes the comparator. The FSM

@@ -187,3 +187,181 @@ circuit, the bit sequence of a worked search, the exit and the reset. It found t
      - minor
      - Restated for both corners from RL and CAVG.
      - The offset bench over the mismatch samples.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit (commit 303b083) was reviewed from its netlists and benches, a clean CI
+run and operating points of the core and gmS at ss, 3.0 V, from -40 to 105 C. It found L1 to L9.
+The core was redesigned as one change for L1 to L5 before it was drawn, and that change had its
+own review (next section). Figures below are from the schematic, from
+`signoff sim signoff/blurt.toml BENCH --corner CORNER` runs of the commit that carries this
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - L1
+     - M rested at 1.82 V at ss, 3.0 V, 105 C. gmS's PMOS tail had 0.12 V, XP rested 62 mV
+       below VREF and both searches ended on code 0; rect_20m gave 0.48 at ss_hot.
+     - serious
+     - Fixed. Req near the pairs' current density and a PMOS-input folded gmS put M at 1.04 to
+       1.18 V. The smallest margin beyond saturation of the devices on M is 141 mV at ss_hot.
+       The searches end on codes 31 and 31 at ss_hot, and the nominal residuals are within
+       0.6 mV at every corner.
+     - core_blk rows m_headroom and steer_rest_current at every corner; offset rows
+       state_a_offset_nominal and state_b_offset_nominal at every corner; cal at every corner.
+   * - L2
+     - G1 was not a device ratio. G1·G2 spanned 1.04 to 1.34 and rho at 200 mV 0.927 to 1.042.
+     - serious
+     - Partly fixed, still open. G1·G2 now spans 1.09 to 1.14 over the corners, and rho at
+       200 mV 0.93 to 0.98. xr2 still runs at about four times the NMOS pair's current
+       density; a trial at the pairs' density put M at 0.84 V and broke the headroom of the
+       steering (recorded in the failure notes). Listed in the pending file (g1_device_ratio).
+     - core_blk row g1g2_band at every corner (1.03 to 1.28, the widest band in which
+       rho_200m_10M can hold with the compression of 0.82 to 0.90 seen over the corners).
+   * - L3
+     - The idle steering device passed 3.27 uA backwards at ss_cold with 200 mV at the input;
+       z rested only 0.11 to 0.22 V below M.
+     - serious
+     - Fixed. The dump gate follows MREF down one NMOS gate drop, so z rests 0.26 to 0.50 V
+       below M over the corners. The idle device passes at most 61 nA, forward, at the peak.
+     - core_blk rows idle_at_peak (at most 100 nA) at every corner; core_blk prints
+       g1_ratio_200m (0.88 at ss_cold to 0.96 at ss_hot).
+   * - L4
+     - The pre-calibration spread was 8.3 mV sigma in state A, and two samples railed both
+       codes.
+     - serious
+     - Fixed at the cause. The core's large sources mirror local diodes, so the two bias
+       reference devices no longer set the core's N/P ratio through tenfold mirrors. The
+       review of the redesign put the remaining spread at 2.95 mV sigma at tt, led by the
+       local reference xlu and the bias diode xmn1. Each figure is printed on its own line.
+     - offset_residual_a and offset_residual_b over the 20 samples at tt.
+   * - L5
+     - Noise 73.2 nV/rtHz at ss_hot against 30.
+     - serious
+     - Fixed. Degenerated sources with RC-filtered local references, third attempt in the
+       failure notes. 29.3 nV/rtHz at ss_hot. bias_startup and the reference settling
+       (79 us at ss_cold, against the 100 us reset requirement) still hold.
+     - noise (noise_1M); bias_startup; settle (ref_settle) at every corner; rect_20m_10m at tt.
+   * - L6
+     - The trim step missed at three corners (0.815, 0.812 and 0.803 mV).
+     - serious
+     - See the trim DAC entry of the next section.
+     - trim (trim_step, trim_range) at every corner.
+   * - L7
+     - The up shifter's nodes reached -0.43 V and the comparator's nodes 88 mV above VDD.
+     - moderate
+     - Fixed. RC-fed shifter inputs, pull-downs gated at VDDD with switched sources, latch
+       keepers and smaller set devices in the comparator. Every excursion is 32 to 66 mV at
+       the four corners.
+     - shift_blk and comp_blk rows on the excursion beyond each rail at every corner.
+   * - L8
+     - The chord gain depends on amplitude (1.010 at 20 mV to 0.740 at 350 mV at tt), because
+       both input pairs compress.
+     - moderate
+     - Still open and listed (amplitude_gain). Degenerated pairs would change the drawn core;
+       the compression is measured over the corners through g1_ratio_200m and the G1·G2 band.
+     - model records of rho against amplitude (part of the model, next issue).
+   * - L9
+     - The offset bench drove its forced-state lines at a fixed 1.2 V, and the three rect
+       decks repeated one control block.
+     - minor
+     - Fixed. The lines use {vddd}, and the rect decks share benches/include/rect_run.spice.
+     - offset and rect benches at every corner.
+
+Review of the core redesign
+---------------------------
+
+The redesigned core (commit 7717b41) was reviewed by a reviewer who read only the specification,
+the design notes, the change to the block netlists and the netlists, worked the cases by hand
+and checked them with its own operating points, DC sweeps and transients at the four corners
+and at three crossings (ff at 3.0 V and 105 C, ss at 105 C with fast passives, ff at -40 C with
+slow passives). It did not look at the extracted layout, the kit's statistical models (it applied
+threshold offsets one device at a time), the FSM timing, the comparator, the shifters or the
+input switch, and it ran no whole calibration transient. It found these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - 1
+     - The output sinks (200u/10u) left saturation at the 200 mV peak at ss_hot, where z fell
+       to 0.37 V. 9% of the signal went into the sink, and rho at 200 mV and 10 MHz was 0.924.
+       At ff, 3.0 V, 105 C the sink was out of saturation at rest and rho was 0.732.
+     - serious
+     - Fixed in part. Sinks, NMOS tail and their reference diode at 400u/5u (W/L 80): rho
+       at 200 mV is 0.979 at ss_hot and G1·G2 rose from 1.03 to 1.09 there. The sinks keep
+       only 24 mV beyond saturation at the ss_hot peak, against the 100 mV the reviewer
+       asked, and that row is listed (sink_headroom). Noise rose from 27.3 to 29.3 nV/rtHz
+       at ss_hot.
+     - core_blk row sink_headroom at every corner; rect_200m at every corner; the crossing
+       record in the design notes.
+   * - 2
+     - The forced state pulled z 0.17 V below its free level, where the sinks' output
+       conductance made the null wrong by 0.50 uA at ss_hot (1.8 mV) and 3.49 uA at ff,
+       3.0 V, 105 C; both steering devices then rested at 354 nA (ss_hot).
+     - serious
+     - Fixed. The forced steering gate takes VGNA, one gate drop at the pedestal's density
+       above a copy of z's free level, with gate capacitance so that an idle gate switched
+       onto it does not pull it down. The rest current is 6 to 20 nA over the corners.
+     - core_blk row steer_rest_current at every corner; offset rows at every corner.
+   * - 3
+     - The trim DAC's replica still copied the old 32u/1u PMOS pair: step 0.727 mV and range
+       22.9 mV at tt, and at ss_cold the 1u/0.6u switch of bit 5 lacked gate drive at
+       TRIMZ = 1.77 V, so the MSB moved the null the wrong way.
+     - serious
+     - TRIM_FIX
+     - trim (trim_step, trim_range) at every corner; trimdac.
+   * - 4
+     - At ss with fast passives, 3.0 V, 105 C the gmS reference sink xud was 149 mV out of
+       saturation, which left about -5 uA at XP and 18 mV at the output with no input.
+     - moderate
+     - GMS_FIX
+     - GMS_COVER
+   * - 5
+     - Noise at ss_hot grows with the trim codes, from 27.5 nV/rtHz with ideal trims to
+       30.35 nV/rtHz at code 63, because the DAC's replica and sources add noise into TRIMZ.
+     - minor
+     - NOISE_FIX
+     - NOISE_COVER
+   * - 6
+     - The notes said the bias core's single devices no longer set the N/P ratio; xlu in
+       the core's references and xmn1 in the bias core still give 1.74 mV sigma each, 70% of
+       the 2.95 mV total at tt.
+     - minor
+     - Notes corrected. The spread is 6.4 sigma inside the trim's range, so no device was
+       changed.
+     - offset_residual_a and offset_residual_b over 20 samples at tt.
+   * - 7
+     - G1 is not a device ratio: xr2 runs at 12 uA per square against the pairs' 3.1.
+     - minor
+     - Same as L2, still open and listed.
+     - g1g2_band at every corner.
+   * - 8
+     - After calibration the output at zero input is 2.46 mV at tt, because with the steering
+       free a surplus at z goes to the dump and cannot move M, so the XP offset that the
+       searches null in the forced states returns at zero input.
+     - minor
+     - Not fixed. It is an output offset at zero input only. While a half-wave conducts, its
+       code's correction flows through the steering device, so rho moves by less than the
+       zero-input figure suggests; the rho rows include it. The notes now say so.
+     - rect_20m and rect_200m at every corner.
+   * - 9
+     - z rests 0.28 V below M at ss_cold and 0.31 V at ff_cold, not the 0.4 to 0.5 V the
+       notes gave.
+     - minor
+     - Notes corrected (0.26 to 0.50 V over the corners). The idle device does not conduct
+       backwards at any corner.
+     - core_blk row idle_at_peak at every corner.

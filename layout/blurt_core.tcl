@@ -10,17 +10,17 @@ load $cell
 # One unit of each device of spice/blurt_core.spice: finger width, length and fingers. The
 # placement below fixes how many units make a device, given at the end of each line.
 
-set size(xtn) {20 10 2}     ;# 5 units
-set size(xsz) {20 10 2}     ;# 5 units, interleaved with xszc
-set size(xszc) {20 10 2}    ;# 5 units
+set size(xtn) {20 5 4}      ;# 5 units
+set size(xsz) {20 5 4}      ;# 5 units, interleaved with xszc
+set size(xszc) {20 5 4}     ;# 5 units
 set size(xs1) {5 0.6 8}
 set size(xs2) {5 0.6 8}
 set size(xrn) {5 0.6 8}     ;# 4 units around xs1 and xs2
 set size(xr2) {5 4 2}
 set size(xr2r) {5 4 2}
-set size(xr1) {3.25 4 2}
-set size(xr1r) {3.25 4 2}
-set size(xvcd) {3.25 4 2}
+set size(xr1) {3.15 4 2}
+set size(xr1r) {3.15 4 2}
+set size(xvcd) {3.15 4 2}
 set size(xcpz) {10 1 4}
 set size(xcpzc) {10 1 4}
 set size(xcqz) {10 1 4}

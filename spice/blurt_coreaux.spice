@@ -43,12 +43,12 @@ xgf VDD MREF VGP VSS sg13_hv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 xgs VGP VBN VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * FORCED-STATE GATE LEVEL
-* In a forced state the steering device carries the 2 uA pedestal, and at VGN that would pull
+* In a forced state the steering device carries the 4 uA pedestal, and at VGN that would pull
 * z about 0.1 V below its free level. The sinks' output conductance then turns the step into a
 * trim error of several hundred nA at ss, 105 C, which the free state shows as rest current.
 * VGNA sits one pedestal-density gate drop above a copy of z's free level, so z stays put.
 * xgar is 1/8 of a steering device at 1/8 of the pedestal, xgap four xrp copies at 4x current.
-xgai VGNA VBP VDD VDD sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; four xri units
+xgai VGNA VBP VDD VDD sg13_hv_pmos w=8u l=16u as=2.72p ad=2.72p ps=16.7u pd=16.7u          ; eight xri units
 xgar VGNA VGNA ra VSS sg13_hv_nmos w=5u l=0.6u as=1.7p ad=1.7p ps=10.7u pd=10.7u
 xgap VSS VGP ra ra sg13_hv_pmos w=320u l=0.5u ng=32 as=57.8p ad=54.4p ps=352u pd=331u
 * The gate capacitance holds VGNA when an idle steering gate is switched onto it from VSS.
@@ -83,15 +83,18 @@ xa2p VGNA fbb G2 VDD sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xo2 G2 FA VSS VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PEDESTALS
-* State A: 2 uA drawn from z through steering device 1, and a full unit pushed into zc so
+* State A: 4 uA drawn from z through steering device 1, and a full unit pushed into zc so
 * its dump keeps conducting whatever zc's own error and zc cannot collapse the fold below it.
-* The 2 uA window lets the search see the sign of an offset current at XP of up to about
-* 2 uA times G2 over Req; state B swaps the roles. Every pedestal source stays on and is
+* The 4 uA window lets the search see the sign of an offset current at XP of up to about
+* 4 uA times G2 over Req. With 2 uA one mismatch sample in 20 ended with both codes at 63,
+* its XP offset beyond the window. State B swaps the roles. Every pedestal source stays on and is
 * steered into the dump node pd while its state is off. Switched off, their drains collapsed
 * to a rail, and the charge kicked VBN and VBP, which the filtered core references then took
 * several microseconds to forget.
 xpza pza VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpza2 pza VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpza3 pza VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpza4 pza VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpzas Z FA pza VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpzad pd fab pza VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpca pca VBP VDD VDD sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
@@ -99,6 +102,8 @@ xpcas ZC fab pca VDD sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xpcad pd FA pca VDD sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpzb pzb VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpzb2 pzb VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpzb3 pzb VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpzb4 pzb VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpzbs ZC FB pzb VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpzbd pd fbb pzb VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpcb pcb VBP VDD VDD sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
@@ -108,10 +113,14 @@ xpcbd pd FB pcb VDD sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * PEDESTAL REPLICA ON MREF
 xpra pra VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpra2 pra VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpra3 pra VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpra4 pra VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpras MREF FA pra VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xprad pd fab pra VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xprb prb VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xprb2 prb VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xprb3 prb VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xprb4 prb VBN VSS VSS sg13_hv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xprbs MREF FB prb VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xprbd pd fbb prb VSS sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
