@@ -57,14 +57,15 @@ size, in series at 76 nA, puts both gates at the edge of conduction, so each out
 about 19 nA through both devices. The dump gate vgp follows MREF down by one NMOS gate drop, so
 z rests a fixed step below M.
 
-In a forced state the active steering device carries the 2 uA pedestal. With its gate at VGN,
+In a forced state the active steering device carries the 4 uA pedestal. With its gate at VGN,
 z then sat about 0.1 V below its free level, and the sinks' output conductance (about 4 uS at
 ss, 105 C, where the sink has 0.04 V beyond saturation) turned that step into a trim error. The
 free state showed it as 354 nA of rest current in each steering device. The forced gate
 therefore takes VGNA, which is one gate drop at the pedestal's current density above ra, a copy
 of z's free level made by a PMOS at the dump's rest density. z then keeps its level to within a
-few tens of mV through the nulls, and the rest current is 4 to 20 nA over the corners (core_blk,
-schematic).
+few tens of mV through the nulls. VGNA has 20u x 20u of NMOS gate capacitance, because a
+steering gate that is switched onto it from VSS at the change from state A to state B pulled it
+down by 1 V and it took half a microsecond to recover.
 
 Req is a diode xr2 from M to VSS in parallel with a follower xr1 whose gate vc is set by a diode
 at xr1's own current density, stacked on MREF. The follower cancels the square law of the diode
@@ -137,17 +138,53 @@ Cycles What happens
 The first clock edge that sees reset released starts a one-cycle idle state, so done rises on
 the 88th rising edge after reset release, 87 clock periods after the first one.
 
-In state A a 2 uA pedestal is drawn from z, so steering device 1 passes both signs of the error
+In state A a 4 uA pedestal is drawn from z, so steering device 1 passes both signs of the error
 current, and a full 10 uA unit is pushed into zc for its dump; steering device 2 has its gate at
-VSS. State B swaps the roles. The MREF replica draws 2 uA in either state. When an error current
-larger than the pedestal turns the steering device off, M sits 2 uA times Req above MREF, and the
-comparator must still read the right sign against the offset current at XP. The pedestal is 2 uA
-for that reason. Every pedestal source stays on and is steered into a dump node while its state
-is off, so that the state changes do not kick VBN and VBP.
+VSS. State B swaps the roles. The MREF replica draws 4 uA in either state. When an error current
+larger than the pedestal turns the steering device off, M sits 4 uA times Req (about 21 mV) above
+MREF, and the comparator must still read the right sign against the offset current at XP. That
+offset comes from gmS's local current chain under mismatch and reached about 2 uA in one of the
+20 samples at tt, which with a 2 uA pedestal ended with both codes at 63. Every pedestal source
+stays on and is steered into a dump node while its state is off, so that the state changes do
+not kick VBN and VBP.
 
 A plain search ends on the highest code that still reads too low, which leaves up to one LSB of
 one sign. While CAL is high, half an LSB is drawn from the trim node of the forced output, so
 the search ends on the code nearest to the null.
+
+Crossing corners
+----------------
+
+The sign-off corners pair slow devices with 3.0 V and fast devices with 3.6 V. We ran each
+block's shortest bench once outside CI at the crossings that the specification's ranges also
+allow, with `python3 scripts/crossings.py` (decks written by signoff at tt, corner lines
+swapped, blurt_core extracted). The record below is from that run and from schematic runs of
+core_blk with the same corner lines.
+
+============== ======= ===== ===== ======== ===================================================
+Crossing       MOS     Temp  VDD   Passives Result
+============== ======= ===== ===== ======== ===================================================
+ss_cold_bcs    ss      -40 C 3.0 V fast     every block works; idle device 41 nA at the peak
+ff_hot_3v0     ff      105 C 3.0 V fast     sinks 61 mV short of saturation at the 200 mV peak
+ff_hot_3v0_wcs ff      105 C 3.0 V slow     sinks 83 mV short of saturation at the 200 mV peak
+ss_hot_bcs     ss      105 C 3.0 V fast     gmS 8 to 20 mV short of saturation, trim null 2.8 uA
+ff_cold_wcs    ff      -40 C 3.6 V slow     every block works; Req curvature -1.4%
+============== ======= ===== ===== ======== ===================================================
+
+* The bias loop (loop gain 0.58 to 0.61), the input switch, the load, the shifters (every
+  excursion beyond a rail 32 to 73 mV) and the comparator (offset 1.1 to 1.3 mV, every
+  excursion at most 51 mV) work at every crossing.
+* At fast and hot with 3.0 V the output sinks leave saturation at the 200 mV peak. The step
+  between M and z grows with temperature, and fast devices take M lower still. Lifting z with a
+  wider or weaker dump-gate follower gives the sinks room there, but lets the idle steering
+  device pass 0.9 to 6.5 uA at the cold corners, so it was not kept. This is the same cause as
+  the sink_headroom row at ss_hot, and both are listed.
+* At ss with fast passives the gmS reference chain (xud) leaves saturation, as the review of
+  the redesign found, and the trim must carry 2.8 uA. The calibration still has range there,
+  but the case is listed.
+* On the extracted core, the core_blk run at ff_hot_3v0 gave a negative Req and the one at
+  ff_hot_3v0_wcs 6.5 uA of idle current, where the schematic gives 5.0 kOhm and 0.06 uA. We did
+  not find the cause, and the schematic figures are the ones in the table for those two rows.
 
 Ports
 -----

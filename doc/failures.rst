@@ -84,6 +84,25 @@ Core redesign for the corners
   temperature. Fix: the forced steering gate takes VGNA, one gate drop at the pedestal's
   density above a copy of z's free level. The rest current is now 4 to 20 nA over the corners.
 
+- **Sinks out of saturation at the peak.** Found at the review of the redesign: at ss_hot z
+  fell to 0.37 V at the 200 mV peak, the 200u/10u sinks lost 9% of the signal and rho at
+  200 mV was 0.91 (rect_200m at ss_hot). Fix: sinks, NMOS tail and their diode at 400u/5u,
+  rho 0.979 at ss_hot. The sinks keep 24 mV beyond saturation there, and noise rose from 27.3 to
+  29.3 nV/rtHz at ss_hot. Doubling the steering devices gave 20 mV more and was not kept.
+- **VGNA pulled down at the state change.** The offset bench showed state A off by 9 mV at tt
+  right after the change from state B. The idle steering gate, switched from VSS onto VGNA,
+  shared its charge with a node fed by 0.6 uA and pulled it to 0.38 V for about half a
+  microsecond. Fix: 20u x 20u of NMOS gate capacitance on VGNA.
+- **Search window against the XP offset.** With a 2 uA pedestal one of the 20 mismatch samples
+  at tt ended with both codes at 63. The steering device turns off once the error current passes
+  the pedestal, M then sits only 10 mV above MREF, and that sample's XP offset current (about
+  2 uA, read from the integration slope) nearly cancelled the gmS output, so the comparator read
+  "too low" at every decision. Fix: a 4 uA pedestal; the same sample then ends on codes 35 and 37
+  with residuals of 0.45 and 0.29 mV.
+- **Req at the pairs' density.** A trial of xr2 and xr1 at twice the width and half the current
+  (the NMOS pair's density) put M at 0.84 V, G1·G2 at 0.18 at ss_hot and the curvature at -4 to
+  -12%. It was not kept, and G1 still moves by about 7% over the corners (L2, open).
+
 Benches and tools
 -----------------
 
@@ -112,6 +131,16 @@ Benches and tools
   named unit.na. Fix: .csparam, values carried in set variables, and {$unit}.na.
 - **Reset from time zero.** Icarus sees no edge on a reset that is low from time zero, so the
   FSM outputs stayed undriven until the first clock edge. Fix: reset is asserted at 2 ns.
+
+- **Offset crossings in the wrong direction.** The offset bench took the first zero crossing of
+  each ramp, and at ff_cold the output was still settling through zero from the previous phase
+  when the ramp started (state A read -4.8 mV). Fix: each crossing is taken in its own
+  direction; the output falls with the input in state A and rises in state B.
+- **Device probes on the drawn core.** Once blurt_core was judged on its extraction, every
+  @n.xcore probe of core_blk failed, because the extracted netlist is flat and its devices are
+  renumbered. Fix: the steering currents are read as the step of M when the bench turns a
+  steering device off, and the saturation voltages of Req's source and of the sinks come from
+  their schematic diodes in blurt_coreaux (xlud, xln), which match them in size and current.
 
 Bias, trim DAC and the small blocks
 -----------------------------------

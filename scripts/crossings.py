@@ -63,9 +63,13 @@ def retarget(deck, mos, temp, vdd, passives):
 
 def tt_deck(bench, work):
     out = work / "tt" / bench
+    # signoff sim exits non-zero when a row misses at tt, so only a missing deck stops here
     subprocess.run(["signoff", "sim", "signoff/blurt.toml", bench, "--corner", "tt", "--out", str(out)],
-                   cwd=ROOT, check=True, capture_output=True, text=True)
-    return out / "spec" / bench / "tt", out / "spice" / ".spiceinit"
+                   cwd=ROOT, capture_output=True, text=True)
+    deck = out / "spec" / bench / "tt"
+    if not (deck / "run.sp").is_file():
+        sys.exit(f"signoff sim wrote no deck for {bench}")
+    return deck, out / "spice" / ".spiceinit"
 
 
 def run(bench, name, source, init, work):
@@ -97,7 +101,8 @@ def main():
     args = parser.parse_args()
     work = (ROOT / args.work).resolve()
 
-    sources = {bench: tt_deck(bench, work) for bench in args.bench}
+    with ThreadPoolExecutor(args.jobs) as pool:
+        sources = dict(zip(args.bench, pool.map(lambda bench: tt_deck(bench, work), args.bench)))
     tasks = [(bench, name, *sources[bench], work) for bench in args.bench for name in args.crossing]
     failed = 0
     with ThreadPoolExecutor(args.jobs) as pool:
