@@ -105,6 +105,8 @@ end
 let step_mv = $step_max
 let step_min_mv = $step_min
 let range_mv = $range_mv
-print step_mv step_min_mv range_mv
+print step_mv
+print step_min_mv
+print range_mv
 .endc
 .end

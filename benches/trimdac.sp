@@ -1,27 +1,33 @@
-trim DAC transfer against the gmF of the input stage
+trim DAC transfer against the gmF of the core
 
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbpc vbn vbnc blurt_bias
+* Some mismatch samples lose the operating point without a guess on the bias rails and a
+* 1 TOhm shunt on every node. The shunt moves the LSB by about 1e-5 of itself.
+.nodeset v(vbn)=0.95 v(vbp)={vdd-1}
+.option rshunt=1e12
 
 * MID-RAIL REFERENCE
 vref vrefs 0 1.65
 rref vrefs vref 100
 cref vref 0 100p
 
-* gmF STAGE COPY
-* Gates at VREF +- 0.5 mV, drains held where the core holds them.
-vgp gp 0 1.6505
-vgm gm 0 1.6495
-xn1 dn1 gp ncs 0 sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xn2 dn2 gm ncs 0 sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xnt ncs vbn 0 0 sg13_hv_nmos w=40u l=2u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
-vdn1 dn1 0 2.8
-vdn2 dn2 0 2.8
-xp1 dp1 gp pcs pcs sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
-xp2 dp2 gm pcs pcs sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
-xpt pcs vbp vdd vdd sg13_hv_pmos w=160u l=2u ng=10 as=35.2p ad=30.4p ps=196u pd=164u
-vdp1 dp1 0 0.45
-vdp2 dp2 0 0.45
+* CORE WITH IDEAL TRIM CURRENTS
+* gmF is taken from the core itself in state A, at the node that trim A drives.
+xcore vdd 0 inp inn trz trzc z zc m mref g1 g2 vgn vgp lpg lpu vbf vpc blurt_core
+xcaux vdd 0 trz trzc z zc mref fa fb cal g1 g2 vgn vgp lpg lpu vbf vpc vbp vbpc vbn vbnc blurt_coreaux
+xgms vdd 0 m mref xp xn vbp vbpc vbn vbnc blurt_gms
+xload 0 xp xn vref ldoff crst blurt_load
+vdif dif 0 0
+einp inp vref dif 0 0.5
+einn inn vref dif 0 -0.5
+vfa fa 0 {vdd}
+vfb fb 0 0
+vcal cal 0 0
+vldoff ldoff 0 0
+vcrst crst 0 0
+itz 0 trz 0
+itzc 0 trzc 0
 
 * DAC UNDER TEST
 * The code source is swept, and each bit is an ideal 0 or vdd level.
@@ -33,76 +39,119 @@ bt2 t2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8
 bt3 t3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
 bt4 t4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
 bt5 t5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
-xdac vddac 0 vref trim t0 t1 t2 t3 t4 t5 vbp vbpc vbn vbnc blurt_trimdac
-vtrim trim 0 0.45
+vrefdac vref vrefd 0
+xdac vddac 0 vrefd trim t0 t1 t2 t3 t4 t5 vbp vbpc vbn vbnc blurt_trimdac
+vtrim trim 0 1.6
 
 .control
 set num_threads=1
+set numdgt=12
 
-* ALL CODES AT THE NOMINAL TRIM LEVEL AND AT BOTH COMPLIANCE ENDS
-dc vcode 0 63 1
-alter vtrim dc = 0.3
-dc vcode 0 63 1
-alter vtrim dc = 0.6
-dc vcode 0 63 1
+* gmF AT TRIMZ
+* The trim current that puts M on MREF is found at -1 mV and +1 mV of input, so the
+* core's own offset drops out of gmF in the mismatch runs.
+alter vdif dc = -1m
+dc itz -8u 8u 0.02u
+let n = 0
+let n = length(v(m))
+if n < 2
+  echo "the null sweep at -1 mV did not run"
+  quit
+end
+let e = v(m) - v(mref)
+meas dc izlo when e=0
+set izlo = "$&izlo"
+alter vdif dc = 1m
+dc itz -8u 8u 0.02u
+let n = 0
+let n = length(v(m))
+if n < 2
+  echo "the null sweep at +1 mV did not run"
+  quit
+end
+let e = v(m) - v(mref)
+meas dc izhi when e=0
+set izhi = "$&izhi"
+let gmf = abs($izhi - $izlo) / 2m
+set gmf = "$&gmf"
 
-* INPUT STAGE gm
-let gmn = (dc1.vdn2#branch - dc1.vdn1#branch) / 1m
-let gmp = (dc1.vdp2#branch - dc1.vdp1#branch) / 1m
-let gmf = (gmn[0] + gmp[0]) / 2
-let gmf_us = gmf * 1e6
-let gmn_us = gmn[0] * 1e6
-let gmp_us = gmp[0] * 1e6
+* TRIMZ LEVEL AT THE NULL
+* Read from the last sweep, because a fresh operating point fails in some mismatch samples.
+meas dc vtrim_null find v(trz) at=$izhi
+set vtrimz = "$&vtrim_null"
+let isupply = -i(vdd)
+meas dc isupply_null find isupply at=$izhi
+set bias_ua = "$&isupply_null"
 
-* STEPS AND RANGE, REFERRED TO THE INPUT
-let itrim = dc1.vtrim#branch
+* ALL CODES AT THE TRIMZ LEVEL AND 0.2 V EITHER SIDE
+* One nested sweep, so that there is a single operating point to find.
+let vlo = $vtrimz - 0.2
+let vhi = $vtrimz + 0.2
+dc vcode 0 63 1 vtrim $&vlo $&vhi 0.2
+let n = 0
+let n = length(vtrim#branch)
+if n < 192
+  echo "the code sweeps did not run"
+  quit
+end
+let iall = vtrim#branch
+let itrim = iall[64,127]
 let steps = itrim[1,63] - itrim[0,62]
-let ilsb_na = (itrim[63] - itrim[0]) / 63 * 1e9
-let step_max_mv = vecmax(steps) / gmf * 1e3
-let step_min_mv = vecmin(steps) / gmf * 1e3
-let lsb_mv = ilsb_na * 1e-9 / gmf * 1e3
-let range_neg_mv = -itrim[0] / gmf * 1e3
-let range_pos_mv = itrim[63] / gmf * 1e3
+let ilsb = (itrim[63] - itrim[0]) / 63
+set ilsb = "$&ilsb"
+let step_max = vecmax(steps)
+set step_max = "$&step_max"
+let step_min = vecmin(steps)
+set step_min = "$&step_min"
+let i0 = itrim[0]
+set i0 = "$&i0"
+let i63 = itrim[63]
+set i63 = "$&i63"
+let iddac = -vddac#branch
+let idd = vecmax(iddac[64,127])
+set idd = "$&idd"
+let ivref = vrefdac#branch[64]
+set ivref = "$&ivref"
+let ilo0 = iall[0]
+set ilo0 = "$&ilo0"
+let ilo63 = iall[63]
+set ilo63 = "$&ilo63"
+let ihi0 = iall[128]
+set ihi0 = "$&ihi0"
+let ihi63 = iall[191]
+set ihi63 = "$&ihi63"
 
-* COMPLIANCE
-let itrim_lo = dc2.vtrim#branch
-let itrim_hi = dc3.vtrim#branch
-let out0_300mv_na = itrim_lo[0] * 1e9
-let out0_600mv_na = itrim_hi[0] * 1e9
-let out63_300mv_na = itrim_lo[63] * 1e9
-let out63_600mv_na = itrim_hi[63] * 1e9
-let out0_450mv_na = itrim[0] * 1e9
-let out63_450mv_na = itrim[63] * 1e9
+* RESULTS, REFERRED TO THE INPUT
+let gmf_us = $gmf * 1e6
+let vtrimz = $vtrimz
+let ilsb_na = $ilsb * 1e9
+let lsb_mv = $ilsb / $gmf * 1e3
+let step_max_mv = $step_max / $gmf * 1e3
+let step_min_mv = $step_min / $gmf * 1e3
+let range_neg_mv = -$i0 / $gmf * 1e3
+let range_pos_mv = $i63 / $gmf * 1e3
+let out0_lo_pct = ($ilo0 / $i0 - 1) * 100
+let out0_hi_pct = ($ihi0 / $i0 - 1) * 100
+let out63_lo_pct = ($ilo63 / $i63 - 1) * 100
+let out63_hi_pct = ($ihi63 / $i63 - 1) * 100
+let idd_ua = $idd * 1e6
+let ivref_ua = $ivref * 1e6
+let bias_ua = $bias_ua * 1e6
 
-* SUPPLY AND BIAS
-let iddac = -dc1.vddac#branch
-let idd_ua = vecmax(iddac) * 1e6
-let ivref_ua = (1.65 - dc1.vref[0]) / 100 * 1e6
-let vbn = dc1.vbn[0]
-let vbnc = dc1.vbnc[0]
-let vbp = dc1.vbp[0]
-let vbpc = dc1.vbpc[0]
-
-print gmn_us
-print gmp_us
 print gmf_us
+print vtrimz
 print ilsb_na
 print lsb_mv
 print step_max_mv
 print step_min_mv
 print range_neg_mv
 print range_pos_mv
-print out0_300mv_na
-print out0_450mv_na
-print out0_600mv_na
-print out63_300mv_na
-print out63_450mv_na
-print out63_600mv_na
+print out0_lo_pct
+print out0_hi_pct
+print out63_lo_pct
+print out63_hi_pct
 print idd_ua
 print ivref_ua
-print vbn
-print vbnc
-print vbp
-print vbpc
+print bias_ua
 .endc
 .end

@@ -2,6 +2,8 @@ trim DAC settling after the code steps of the calibration search
 
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbpc vbn vbnc blurt_bias
+* The two DACs on one bias lose the operating point at ss_cold without a guess.
+.nodeset v(vbn)=0.95 v(vbp)={vdd-1}
 
 * MID-RAIL REFERENCE
 vref vrefs 0 1.65
@@ -25,7 +27,7 @@ vt5 t5 0 pwl(0 {vdd} 3500n {vdd} 3500.2n 0 6300n 0 6300.2n {vdd} 7000n {vdd} 700
 * TRIM is held at its level in the system.
 vddac vddac 0 {vdd}
 xdac vddac 0 vref trim t0 t1 t2 t3 t4 t5 vbp vbpc vbn vbnc blurt_trimdac
-vtrim trim 0 0.41
+vtrim trim 0 1.64
 
 * STATIC COPY
 * A second DAC on the same rails gives the settled current of every code.
@@ -38,7 +40,7 @@ bs3 s3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 1
 bs4 s4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
 bs5 s5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
 xdacs vdds 0 vref trims s0 s1 s2 s3 s4 s5 vbp vbpc vbn vbnc blurt_trimdac
-vtrims trims 0 0.41
+vtrims trims 0 1.64
 
 .control
 set num_threads=1

@@ -128,6 +128,75 @@ A plain search ends on the highest code that still reads too low, which leaves u
 one sign. While CAL is high, half an LSB is drawn from the trim node of the forced output, so
 the search ends on the code nearest to the null.
 
+Trim DAC
+--------
+
+Each trim DAC is a six-bit bipolar current DAC whose LSB is a fixed fraction of gmF, so that
+the input-referred LSB holds over process and temperature. The trim rows need a step of at most
+0.8 mV and a range of at least 25 mV, so the LSB must stay within about half a percent at every
+corner.
+
+* An rppd divider takes vd = VREF·Ra/(Ra + Rb), about 51 mV, from the fixed 1.65 V VREF.
+* vd drives a replica of both input pairs at the core's current densities. The replica's
+  difference current, (gm_n + gm_p)·vd/8, feeds a reference diode of 16 LSB units, so one LSB
+  is gmF·vd/64 at TRIMZ and vd/64 referred to the input.
+* Cascoded PMOS bit sources stay on and are steered between TRIM and VSS by PMOS switches.
+  A cascoded NMOS sink draws the fixed 31.5 LSB from TRIM, so the output is (code - 31.5) LSB.
+
+=========== =================================== ================ ==============
+Replica     Devices                             Current          Core device
+=========== =================================== ================ ==============
+NMOS pair   6.4u/2u, one finger a side          10 uA a side     1/5
+NMOS tail   two bias units, unit cascodes       20 uA
+PMOS pair   8u/2u, one finger a side            6.25 uA a side   1/8
+PMOS tail   20u/2u on VBP                       12.5 uA
+=========== =================================== ================ ==============
+
+The NMOS half folds through a cascoded PMOS mirror into a diode, and an 8:5 mirror passes its
+difference current to the reference diode, so both halves carry the same weight as in gmF. The
+replica pair drains sit under wide cascodes, because an offset between the two drains shows up
+in the difference current.
+
+A few choices are not obvious from the netlist.
+
+* The tails are whole bias units. The NMOS tail is cascoded from VBNC like the unit that feeds
+  the core's NMOS reference chain, whose tail holds 0.993 of ten units at every corner. An
+  uncascoded tail drifted by 1.7% against it.
+* The NMOS replica fingers are 6.4 um rather than the core's 8 um, because two units feed
+  10 uA a side. Their gm per current stays within 0.16% of the core finger's over the corners,
+  where 4 um fingers moved by 0.7%.
+* The 51 mV drive compresses the replica's difference current by up to about half a percent,
+  most at the cold corners. A 26 mV drive with 8 LSB units cut the compression to a quarter but
+  raised the LSB at ff_cold by 0.2% against tt, so the spread over the corners did not shrink
+  (0.32% against 0.29%).
+* TRIMZ rests at 1.61 to 1.77 V. NMOS steering switches cannot pass that level at 3.0 V, and
+  without its cascode the fixed sink ran 0.25 LSB high.
+
+The core's own gain falls towards the ends of the trim range, so the end steps are 0.3% (tt)
+to 0.5% (cold corners) larger than the LSB at the centre, and range/31.5 is about 0.1% above it.
+With Ra at 61.01 um the figures are these. The LSB at the centre and the DAC's supply current
+come from the block bench (trimdac), step and range from the trim bench, all from the schematic.
+
+======= ============ ============ ============= ===========
+Corner  LSB (mV)     Step (mV)    Range (mV)    Supply (uA)
+======= ============ ============ ============= ===========
+tt      0.7953       0.7978       25.07         53.1
+ss_hot  0.7956       0.7977       25.07         52.8
+ss_cold 0.7934       0.7972       25.03         43.8
+ff_cold 0.7956       0.7993       25.09         55.6
+======= ============ ============ ============= ===========
+
+The divider draws a further 3.2 uA from VREF at tt. The block bench takes gmF from the core
+itself in state A, as the trim current needed for the null at -1 mV and +1 mV of input, and
+holds TRIM at the TRIMZ level of that null.
+
+The window holds at nominal matching only. Over the 20 fixed-seed mismatch samples at tt
+(`signoff sim signoff/blurt.toml trimdac --corner tt --samples 20`) the LSB at the centre has a
+mean of 0.791 mV and a sigma of 0.032 mV (4.0%), from 0.732 to 0.853 mV, and one sample falls
+within 0.794 to 0.800 mV. The DAC's current per LSB spreads by 4.5% and the core's gmF by 1.8%.
+The largest step within a sample reaches 0.900 mV, 6% above that sample's LSB, from the
+mismatch of the bit sources.
+
 Ports
 -----
 

@@ -98,7 +98,28 @@ Bias, trim DAC and the small blocks
   code step settled by up to 6 LSB and not within 700 ns. Fix: always-on cascoded PMOS bit
   sources steered between TRIM and VSS, the fixed 31.5 LSB as an NMOS sink, and every PMOS
   cascode built of identical 0.375 um fingers (single-finger cascodes drifted the bit weights
-  by 0.025%). The DAC now takes 36.8 uA at tt.
+  by 0.025%). The DAC then took 36.8 uA at tt.
+- **Trim LSB after the core redesign.** The replica still modelled the first core's pairs
+  (8u/1u NMOS, 32u/1u PMOS), and against the new core's gmF of 324 uS the LSB came out at
+  0.726 mV at tt (trim bench, first 31 codes). A first draft with 75 uA of replica tails drew
+  99 uA a DAC, which put the whole circuit at 1252 uA at its operating point (trim bench, tt),
+  above 4 mW at 3.3 V.
+  Fix: a smaller replica of both pairs (design notes), 53 uA a DAC and 1096 uA in all.
+- **Replica tail drift.** An uncascoded NMOS replica tail ran 0.7% to 2.4% above its count of
+  bias units over the corners, while the core's NMOS tail holds 0.993 of ten units. The LSB
+  spread by 0.5% (trimdac). Cause: the tail's drain sits about 0.2 V above the unit diode's.
+  Fix: whole units under unit cascodes on VBNC.
+- **Narrow replica fingers.** For a one-eighth NMOS replica, single 4 um fingers at the core's
+  density were compared with the core's 8 um finger at the pair's levels. gm per current moved
+  by -0.54% at ss_hot and +0.14% at the cold corners. Fix: 6.4 um fingers, within 0.16%.
+- **Steering switches at the new trim level.** TRIMZ now rests at 1.61 to 1.77 V. At ss_cold
+  (3.0 V) the NMOS steering switches could not pass that level, and the upper codes lost their
+  current (range 21.2 mV on the positive side, trimdac). Fix: PMOS switches.
+- **Fixed sink offset.** At 1.64 V the uncascoded fixed sink ran 0.25 LSB above 31.5 LSB, so
+  the range was 0.4 mV larger on one side. Fix: a cascode on VBNC at the reference's density.
+- **Settling bench operating point.** With the PMOS switches, trimdac_step lost its DC
+  operating point at ss_cold (gmin and source stepping failed in the bias). Fix: a nodeset on
+  VBN and VBP.
 - **Level shifter beyond the rails.** The input edge coupled through the gates of the 24 um
   pull-downs into the weakly held or floating internal nodes, which reached 3.45 V and
   -0.43 V at tt. Fix: pull-down gates tied to VDDD with their sources switched by VDDD

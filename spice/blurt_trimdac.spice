@@ -3,10 +3,10 @@
 .subckt blurt_trimdac VDD VSS VREF TRIM T0 T1 T2 T3 T4 T5 VBP VBPC VBN VBNC
 
 * VREF DIVIDER
-* Rb is 25 unit segments of 20 kOhm. Ra is one segment stretched from 77 um
-* to 77.4 um, which centres the LSB at 0.797 mV against the core's 295 uS
-* at TRIMZ at tt. The block bench's gmF copy is 0.5% lower, so it reads 0.802 mV.
-xra VREF VA VSS rppd w=1u l=77.4u b=0
+* Rb is 25 segments of 20 kOhm. Ra sets the LSB, which is VREF * Ra / (Ra + Rb) / 64
+* referred to the input. Its length puts the largest step and the range of the trim rows
+* midway between their limits over the corners, about 0.795 mV at the centre of the range.
+xra VREF VA VSS rppd w=1u l=61.01u b=0
 xrb1 VA nd1 VSS rppd w=1u l=77u b=0
 xrb2 nd1 nd2 VSS rppd w=1u l=77u b=0
 xrb3 nd2 nd3 VSS rppd w=1u l=77u b=0
@@ -33,21 +33,49 @@ xrb23 nd22 nd23 VSS rppd w=1u l=77u b=0
 xrb24 nd23 nd24 VSS rppd w=1u l=77u b=0
 xrb25 nd24 VSS VSS rppd w=1u l=77u b=0
 
-* REPLICA PAIR, ONE FIFTH OF THE gmF PMOS PAIR
-* PMOS only. An NMOS replica at this current would be 0.8 um wide, and its
-* narrow-width gm excess (6% at 27 C, 17% at -40 C) would set the LSB.
-xmpa dpa VREF pcs pcs sg13_hv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.18p ps=13.5u pd=13.5u
-xmpb db VA pcs pcs sg13_hv_pmos w=6.4u l=1u ng=1 as=2.18p ad=2.18p ps=13.5u pd=13.5u
-xmpt pcs VBP VDD VDD sg13_hv_pmos w=32u l=2u ng=2 as=10.9p ad=6.08p ps=65.4u pd=32.8u        ; two source units
+* gmF REPLICA, NMOS HALF
+* One 6.4 um finger a side at 10 uA, the current density of blurt_core xn1/xn2 (8 um fingers at
+* 12.5 uA). The tail is two whole bias units under unit cascodes, because an uncascoded tail
+* drifted by 1.7% against the core's NMOS tail over the corners.
+xmna nna VREF ncs VSS sg13_hv_nmos w=6.4u l=2u ng=1 as=2.18p ad=2.18p ps=13.5u pd=13.5u
+xmnb nnb VA ncs VSS sg13_hv_nmos w=6.4u l=2u ng=1 as=2.18p ad=2.18p ps=13.5u pd=13.5u
+xmnt nts VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u          ; two sink units
+xmntc ncs VBNC nts VSS sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
-* CASCODED MIRROR LOAD
-xmnla nlas dpa VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; unit diode
-xmnlac dpa VBNC nlas VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnlb nlbs dpa VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnlbc db VBNC nlbs VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* gmF REPLICA, PMOS HALF
+* One 8 um finger a side at 6.25 uA, the density of blurt_core xp1/xp2 (16 um fingers at 12.5 uA).
+xmpa dpa VREF pcs pcs sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmpb db VA pcs pcs sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmpt pcs VBP VDD VDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u          ; 1.25 source units
+
+* PAIR CASCODES
+* A drain offset between the two sides of the NMOS pair shows up in its difference current,
+* so each pair drain sits under a wide cascode, which holds the two sides within a few mV.
+xmnac dna VDD nna VSS sg13_hv_nmos w=64u l=1u ng=16 as=13.4p ad=12.2p ps=78.7u pd=70.1u
+xmnbc dnb VDD nnb VSS sg13_hv_nmos w=64u l=1u ng=16 as=13.4p ad=12.2p ps=78.7u pd=70.1u
+
+* NMOS HALF LOAD
+* A cascoded PMOS mirror returns xmnb's current to dna, so dna draws the pair's difference from
+* the xmdn diode. xmdh passes 5/8 of it to db, which weighs the NMOS half (1/5 of a core device)
+* like the PMOS half (1/8).
+xmlnb nlnb dnb VDD VDD sg13_hv_pmos w=64u l=2u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
+xmlnbc dnb VBPC nlnb VDD sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+xmlna nlna dnb VDD VDD sg13_hv_pmos w=64u l=2u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
+xmlnac dna VBPC nlna VDD sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+xmdn ndn dna VDD VDD sg13_hv_pmos w=64u l=2u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u          ; eight fingers
+xmdnc dna VBPC ndn VDD sg13_hv_pmos w=64u l=1u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
+xmdh ndh dna VDD VDD sg13_hv_pmos w=40u l=2u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u           ; five fingers
+xmdhc db VBPC ndh VDD sg13_hv_pmos w=40u l=1u ng=5 as=8.8p ad=8.8p ps=50.2u pd=50.2u
+
+* PMOS HALF LOAD
+* 24 units of the LSB reference's own size, so dpa rests within 50 mV of db.
+xmla nlas dpa VSS VSS sg13_hv_nmos w=48u l=20u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u
+xmlac dpa VBNC nlas VSS sg13_hv_nmos w=2.25u l=1u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
+xmlb nlbs dpa VSS VSS sg13_hv_nmos w=48u l=20u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u
+xmlbc db VBNC nlbs VSS sg13_hv_nmos w=2.25u l=1u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
 
 * LSB REFERENCE, 16 LSB
-* Sinks gm_p * vd / 5 from the pair output.
+* Sinks (gm_n + gm_p) * vd / 8 from db.
 xmr nrs db VSS VSS sg13_hv_nmos w=32u l=20u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u        ; 16 LSB units
 xmrc db VBNC nrs VSS sg13_hv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u        ; unit cascode density
 
@@ -58,9 +86,12 @@ xmd1 nd1s dp VDD VDD sg13_hv_pmos w=16u l=8u ng=16 as=3.34p ad=3.04p ps=24.7u pd
 xmd1c dp VBPC nd1s VDD sg13_hv_pmos w=3u l=1u ng=8 as=0.682p ad=0.57p ps=7.39u pd=6.04u ; unit cascode density in 0.375 um fingers
 
 * FIXED SINK, 31.5 LSB FROM TRIM
-xmfx TRIM db VSS VSS sg13_hv_nmos w=62u l=20u ng=31 as=12.1p ad=12.1p ps=76.1u pd=76.1u      ; 31 LSB units
-xmfh1 TRIM db nfh VSS sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; two units in series, half LSB
+* TRIM rests at 1.6 to 1.8 V, so the sink sits under a cascode to hold it at the reference's
+* drain level. Without it the sink ran 0.8% above 31.5 LSB.
+xmfx nfx db VSS VSS sg13_hv_nmos w=62u l=20u ng=31 as=12.1p ad=12.1p ps=76.1u pd=76.1u       ; 31 LSB units
+xmfh1 nfx db nfh VSS sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; two units in series, half LSB
 xmfh2 nfh db VSS VSS sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfc TRIM VBNC nfx VSS sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; unit cascode density
 
 * STEERED SOURCE ARRAY
 * A bit sends 2^k LSB into TRIM while Tk is high and into VSS while it is low,
@@ -68,6 +99,8 @@ xmfh2 nfh db VSS VSS sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * cascodes take the swing of the steering node, which leaves dp undisturbed.
 * Steered NMOS sinks would need a dump node near TRIM fed from VDD, which with
 * the fixed source draws up to 94.5 LSB of supply against 63 LSB here.
+* The steering switches are PMOS because TRIM sits too high for an NMOS pass
+* device at 3.0 V. NMOS switches cut the upper codes off at ss_cold.
 xmp0 np0 dp VDD VDD sg13_hv_pmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u          ; half-LSB units
 xmp1 np1 dp VDD VDD sg13_hv_pmos w=4u l=8u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 xmp2 np2 dp VDD VDD sg13_hv_pmos w=8u l=8u ng=8 as=1.82p ad=1.52p ps=13.6u pd=11u
@@ -80,18 +113,18 @@ xmc2 nc2 VBPC np2 VDD sg13_hv_pmos w=1.5u l=1u ng=4 as=0.398p ad=0.285p ps=4.37u
 xmc3 nc3 VBPC np3 VDD sg13_hv_pmos w=3u l=1u ng=8 as=0.682p ad=0.57p ps=7.39u pd=6.04u
 xmc4 nc4 VBPC np4 VDD sg13_hv_pmos w=6u l=1u ng=16 as=1.25p ad=1.14p ps=13.4u pd=12.1u
 xmc5 nc5 VBPC np5 VDD sg13_hv_pmos w=12u l=1u ng=32 as=2.39p ad=2.28p ps=25.5u pd=24.2u
-xms0 TRIM T0 nc0 VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms1 TRIM T1 nc1 VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms2 TRIM T2 nc2 VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms3 TRIM T3 nc3 VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms4 TRIM T4 nc4 VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xms5 TRIM T5 nc5 VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsd0 nc0 t0n VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsd1 nc1 t1n VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsd2 nc2 t2n VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsd3 nc3 t3n VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsd4 nc4 t4n VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsd5 nc5 t5n VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms0 TRIM t0n nc0 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms1 TRIM t1n nc1 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms2 TRIM t2n nc2 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms3 TRIM t3n nc3 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms4 TRIM t4n nc4 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xms5 TRIM t5n nc5 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsd0 VSS T0 nc0 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsd1 VSS T1 nc1 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsd2 VSS T2 nc2 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsd3 VSS T3 nc3 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsd4 VSS T4 nc4 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsd5 VSS T5 nc5 VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * BIT INVERTERS
 xip0 t0n T0 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -109,7 +142,13 @@ xin5 t5n T5 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u p
 
 * WIRE ESTIMATES
 cw_va VA VSS 10f
+cw_ncs ncs VSS 3f
+cw_nts nts VSS 3f
 cw_pcs pcs VSS 3f
+cw_dna dna VSS 5f
+cw_dnb dnb VSS 5f
+cw_nna nna VSS 3f
+cw_nnb nnb VSS 3f
 cw_dpa dpa VSS 3f
 cw_db db VSS 20f
 cw_dp dp VSS 20f

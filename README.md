@@ -38,8 +38,8 @@ is not met.
 | offset_residual_a | within 1.5 mV | -0.92 to +0.89 mV in 18 samples | tt | offset | 2 samples out of trim range |
 | offset_residual_b | within 1.5 mV | -0.42 to +0.36 mV in 18 samples | tt | offset | as above |
 | offset_precal_a, _b | reported (sigma) | 8.3 mV, 5.5 mV | tt | offset | reported |
-| trim_step | at most 0.8 mV | 0.799 mV | tt | trim | met at tt, 0.815 mV at ss_hot |
-| trim_range | at least 25 mV | 25.07 to 25.42 mV | all four | trim | met |
+| trim_step | at most 0.8 mV | 0.7972 to 0.7993 mV | all four | trim | met |
+| trim_range | at least 25 mV | 25.03 to 25.09 mV | all four | trim | met |
 | noise_1M | at most 30 nV/rtHz | 73.2 nV/rtHz | ss_hot | noise | missed |
 | cal_cycles | at most 96 | 87 | tt | cal | met |
 | power_tt | at most 4 mW | 2.32 mW | tt | power | met |
