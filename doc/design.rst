@@ -190,6 +190,14 @@ The divider draws a further 3.2 uA from VREF at tt. The block bench takes gmF fr
 itself in state A, as the trim current needed for the null at -1 mV and +1 mV of input, and
 holds TRIM at the TRIMZ level of that null.
 
+The four corners of the limits are not the worst case. At ff, 105 C and 3.0 V, checked once
+outside CI with `--corner ff_cold --at temp=105 --at vdd=3.0`, the LSB is 0.7989 mV (trimdac)
+and the largest step 0.8019 mV with a range of 25.16 mV (trim), so the step is missed by 0.24%.
+No length of Ra meets that corner and ss_cold together. There the replica compresses least,
+the NMOS replica tail's cascode is below saturation (0.15 V against 0.30 V), and the core's
+measured gmF falls 0.1% further below its pairs' gm. At ss, -40 C and 3.6 V the LSB is 0.7940 mV
+(trimdac).
+
 The window holds at nominal matching only. Over the 20 fixed-seed mismatch samples at tt
 (`signoff sim signoff/blurt.toml trimdac --corner tt --samples 20`) the LSB at the centre has a
 mean of 0.791 mV and a sigma of 0.032 mV (4.0%), from 0.732 to 0.853 mV, and one sample falls
