@@ -251,6 +251,8 @@ ff_cold_wcs    ff      -40 C 3.6 V slow     every block works; Req curvature -1.
 * The bias loop (loop gain 0.58 to 0.61), the input switch, the load, the shifters (every
   excursion beyond a rail 32 to 73 mV) and the comparator (offset 1.1 to 1.3 mV, every
   excursion at most 51 mV) work at every crossing.
+* The trim DAC's LSB at the centre is 0.794 to 0.799 mV at every crossing (trimdac). The
+  trim bench, run once at ff, 105 C, 3.0 V, misses the step there (see the trim DAC above).
 * At fast and hot with 3.0 V the output sinks leave saturation at the 200 mV peak. The step
   between M and z grows with temperature, and fast devices take M lower still. Lifting z with a
   wider or weaker dump-gate follower gives the sinks room there, but lets the idle steering

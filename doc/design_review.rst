@@ -253,7 +253,7 @@ table.
    * - L6
      - The trim step missed at three corners (0.815, 0.812 and 0.803 mV).
      - serious
-     - See the trim DAC entry of the next section.
+     - Fixed at the four corners, see fault 3 of the next section.
      - trim (trim_step, trim_range) at every corner.
    * - L7
      - The up shifter's nodes reached -0.43 V and the comparator's nodes 88 mV above VDD.
@@ -322,20 +322,29 @@ input switch, and it ran no whole calibration transient. It found these faults.
        22.9 mV at tt, and at ss_cold the 1u/0.6u switch of bit 5 lacked gate drive at
        TRIMZ = 1.77 V, so the MSB moved the null the wrong way.
      - serious
-     - TRIM_FIX
+     - Fixed. A replica of both new pairs at the core's finger lengths and current densities
+       (NMOS at 1/5, PMOS at 1/8 with an 8:5 mirror), PMOS steering switches, a cascoded fixed
+       sink and Ra re-centred. Step 0.797 to 0.799 mV and range 25.03 to 25.09 mV at the four
+       corners (trim). The step is 0.802 mV at ff, 105 C, 3.0 V, outside the corners of the
+       limits, and the LSB spreads by 4.0% sigma under mismatch (trimdac, 20 samples at tt), so
+       step and range hold at nominal matching only; both are recorded in the design notes.
      - trim (trim_step, trim_range) at every corner; trimdac.
    * - 4
      - At ss with fast passives, 3.0 V, 105 C the gmS reference sink xud was 149 mV out of
        saturation, which left about -5 uA at XP and 18 mV at the output with no input.
      - moderate
-     - GMS_FIX
-     - GMS_COVER
+     - Still open and listed (gms_fast_passives). The crossing record in the design notes shows
+       the same case (gmS 8 to 20 mV short of saturation, a trim null of 2.8 uA), and the
+       calibration keeps range there.
+     - The crossing record (scripts/crossings.py, ss_hot_bcs), outside CI.
    * - 5
      - Noise at ss_hot grows with the trim codes, from 27.5 nV/rtHz with ideal trims to
        30.35 nV/rtHz at code 63, because the DAC's replica and sources add noise into TRIMZ.
      - minor
-     - NOISE_FIX
-     - NOISE_COVER
+     - Still open and listed (trim_noise_high_code). The trim DAC was rebuilt since (fault 3),
+       and its noise at the end codes has not been rerun.
+     - noise bench at the mid code (28.7 nV/rtHz at ss_hot with the extracted core); the end
+       codes are not run.
    * - 6
      - The notes said the bias core's single devices no longer set the N/P ratio; xlu in
        the core's references and xmn1 in the bias core still give 1.74 mV sigma each, 70% of

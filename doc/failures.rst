@@ -202,17 +202,20 @@ Bias, trim DAC and the small blocks
 - **Input switch resistance.** A PMOS four times the NMOS width gave 76 to 88 Ohm falling with
   the input. Fix: 36u NMOS with 120u PMOS, 97 to 99 Ohm.
 
-Rows still missed
------------------
+Attempts at rows
+----------------
 
-offset_residual_a and offset_residual_b (within 1.5 mV over 20 samples): in 2 of the 20
-samples the state-A offset was still beyond the 10 mV ramp after calibration, because the
-pre-calibration spread is 8.3 mV sigma in state A and 5.5 mV in state B (offset bench, 20
-samples at tt, schematic), against the plan's 2 mV and the trim's 25 mV range. The other 18
-samples end within -0.92 to +0.89 mV (A) and -0.42 to +0.36 mV (B). The folded core's 100 uA
-mirrors are the likely source; this is the first recorded attempt.
+offset_residual_a and offset_residual_b (within 1.5 mV over 20 samples), now met:
 
-noise_1M (at most 30 nV/rtHz at ss_hot):
+1. First whole circuit: 2 of the 20 samples at tt railed both codes, with a pre-calibration
+   spread of 8.3 mV sigma in state A and 5.5 mV in state B (offset bench, schematic).
+2. Core redesign with local, filtered mirror references: 19 of 20 samples within -0.78 to
+   +0.80 mV, one with both codes at 63 (the search window of the pedestal, above).
+3. 4 uA pedestal: all 20 samples within -0.68 to +0.72 mV (A) and -0.56 to +0.69 mV (B), and
+   the spread before calibration is 4.2 mV sigma (A) and 3.5 mV (B) (offset bench, 20 samples
+   at tt, extracted core).
+
+noise_1M (at most 30 nV/rtHz at ss_hot), now met:
 
 1. First cut, 75.8 nV/rtHz at ss_hot (58.5 at tt), noise bench. A breakdown of the .noise
    contributions at tt put 69% in the beta multiplier: its noise on VBN and VBP reaches the
@@ -222,5 +225,31 @@ noise_1M (at most 30 nV/rtHz at ss_hot):
    MREF did not help, because the MREF replica's rail noise cancels that of Req at the gmS
    input. The 10 pF rail capacitors were then taken out again: they made the rails settle
    with about a microsecond after the signal disturbed them, and the output mean drifted by
-   0.8 mV over 1.6 us at 10 mV and 10 MHz. Without them the same run settles within 1 us
-   (rho 0.895 at 10 mV, settled). The noise is back at the first cut's figure.
+   0.8 mV over 1.6 us at 10 mV and 10 MHz.
+3. Core redesign with degenerated sources mirroring local diodes through RC filters: 27.3
+   nV/rtHz at ss_hot. The wider sinks and the new trim DAC then brought it to 29.3 nV/rtHz
+   (noise bench at the mid code, extracted core). At the end codes the review of the redesign
+   found up to 30.35 nV/rtHz with the earlier DAC; that case is listed.
+
+req_curvature (within 0.5% at every corner), still missed:
+
+1. Follower width alone (xr1, xr1r and xvcd from 6.0 to 7.5 um): the curvature moves by about
+   -3.3% per um at tt and -3.7% per um at ss_cold, and the widths that null it are 6.48 um at
+   tt and ss_hot, 6.17 um at ss_cold and 6.31 um at ff_cold. No single width holds all four
+   within 0.5%; 6.3 um gives +0.57% (tt) to -0.54% (ss_cold) (core_blk, schematic).
+2. Follower length 3 um and 6 um at the same ratio: the spread between tt and ss_cold stays at
+   1.5% and 1.1%.
+3. Diode width 8 and 12 um: a wider diode narrows the spread (0.9% at 12 um) but needs a wider
+   follower, and with the follower scaled to null it the spread grows back to 1.5%.
+   The best figures, on the extracted core, are +0.57% at tt and -0.63% at ss_cold.
+
+sink_headroom (100 mV beyond saturation at every corner), still missed:
+
+1. Sinks at 400u/5u (W/L 80) in place of 200u/10u: 24 mV at ss_hot, 162 mV at tt.
+2. Steering devices at twice the width (80u): 44 mV at ss_hot; not kept, because it doubles
+   the capacitance at z for 20 mV.
+3. A wider or weaker dump-gate follower lifts z: 140 to 230 mV at ss_hot, but the idle
+   steering device then passes 0.9 to 6.5 uA at the 200 mV peak at the cold corners. The step
+   between M and z grows by about 1.6 mV/K, because the dump's gate drop at its rest current
+   falls faster with temperature than the follower's. Fixing that needs a level for z with the
+   opposite temperature coefficient, which is not yet designed.
