@@ -5,6 +5,10 @@ settling of the filtered references after a supply ramp
 vsup vsup 0 pwl(0 0 0.1u 0 1.1u {vdd})
 rsup vsup vdd 10
 
+* The tighter tolerance keeps the solver going on vdd part-way up the ramp at ff_cold, where it
+* stopped with a step too small.
+.option reltol=1e-4
+
 * REFERENCE AND INPUT
 vrefs vrefs 0 1.65
 rref vrefs vref 100

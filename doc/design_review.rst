@@ -194,9 +194,9 @@ Review of the first whole circuit
 The first whole circuit (commit 303b083) was reviewed from its netlists and benches, a clean CI
 run and operating points of the core and gmS at ss, 3.0 V, from -40 to 105 C. It found L1 to L9.
 The core was redesigned as one change for L1 to L5 before it was drawn, and that change had its
-own review (next section). Figures below are from the schematic, from
-`signoff sim signoff/blurt.toml BENCH --corner CORNER` runs of the commit that carries this
-table.
+own review (next section). Figures below are from the `signoff run` of `.ci/run` on a clean
+clone of commit 104bb57, where blurt_core is its extracted layout, unless they name the
+schematic or another run.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +220,8 @@ table.
    * - L2
      - G1 was not a device ratio. G1·G2 spanned 1.04 to 1.34 and rho at 200 mV 0.927 to 1.042.
      - serious
-     - Partly fixed, still open. G1·G2 now spans 1.09 to 1.14 over the corners, and rho at
-       200 mV 0.93 to 0.98. xr2 still runs at about four times the NMOS pair's current
+     - Partly fixed, still open. G1·G2 now spans 1.12 to 1.17 over the corners on the extracted
+       core, and rho at 200 mV 1.003 to 1.013. xr2 still runs at about four times the NMOS pair's current
        density; a trial at the pairs' density put M at 0.84 V and broke the headroom of the
        steering (recorded in the failure notes). Listed in the pending file (g1_device_ratio).
      - core_blk row g1g2_band at every corner (1.03 to 1.28, the widest band in which
@@ -231,7 +231,7 @@ table.
        z rested only 0.11 to 0.22 V below M.
      - serious
      - Fixed. The dump gate follows MREF down one NMOS gate drop, so z rests 0.26 to 0.50 V
-       below M over the corners. The idle device passes at most 61 nA, forward, at the peak.
+       below M over the corners. The idle device passes at most 58 nA, forward, at the peak.
      - core_blk rows idle_at_peak (at most 100 nA) at every corner; core_blk prints
        g1_ratio_200m (0.88 at ss_cold to 0.96 at ss_hot).
    * - L4
@@ -241,14 +241,18 @@ table.
      - Fixed at the cause. The core's large sources mirror local diodes, so the two bias
        reference devices no longer set the core's N/P ratio through tenfold mirrors. The
        review of the redesign put the remaining spread at 2.95 mV sigma at tt, led by the
-       local reference xlu and the bias diode xmn1. Each figure is printed on its own line.
+       local reference xlu and the bias diode xmn1, and a 4 uA pedestal gives the search a
+       window wide enough for every sample. Over the 20 samples the residuals are -0.40 to
+       +0.85 mV (A) and -0.71 to +0.32 mV (B), and the spread before calibration is 4.3 and
+       3.4 mV sigma. Each figure is printed on its own line.
      - offset_residual_a and offset_residual_b over the 20 samples at tt.
    * - L5
      - Noise 73.2 nV/rtHz at ss_hot against 30.
      - serious
-     - Fixed. Degenerated sources with RC-filtered local references, third attempt in the
-       failure notes. 29.3 nV/rtHz at ss_hot. bias_startup and the reference settling
-       (79 us at ss_cold, against the 100 us reset requirement) still hold.
+     - Fixed for noise. Degenerated sources with RC-filtered local references, third attempt in the
+       failure notes. 29.3 nV/rtHz at ss_hot. bias_startup holds. The reference settling
+       takes 56 us at tt and 73 us at ss_cold but 144 us at ss_hot, against the 100 us
+       reset requirement, and is listed (ref_settle).
      - noise (noise_1M); bias_startup; settle (ref_settle) at every corner; rect_20m_10m at tt.
    * - L6
      - The trim step missed at three corners (0.815, 0.812 and 0.803 mV).
@@ -315,7 +319,8 @@ input switch, and it ran no whole calibration transient. It found these faults.
      - serious
      - Fixed. The forced steering gate takes VGNA, one gate drop at the pedestal's density
        above a copy of z's free level, with gate capacitance so that an idle gate switched
-       onto it does not pull it down. The rest current is 6 to 20 nA over the corners.
+       onto it does not pull it down. The rest current is 1.4 to 3.4 nA over the corners on
+       the extracted core.
      - core_blk row steer_rest_current at every corner; offset rows at every corner.
    * - 3
      - The trim DAC's replica still copied the old 32u/1u PMOS pair: step 0.727 mV and range

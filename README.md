@@ -20,7 +20,7 @@ is held near one at a design gain of one.
  comp (StrongARM): XP against VREF ─ COMP ─ blurt_cal (SystemVerilog, VDDD) ─ 18 level shifters
 ```
 
-The gmF core, its steering devices and Req are drawn (blurt_core, 132.6 um by 136.8 um), and
+The gmF core, its steering devices and Req are drawn (blurt_core, 132.0 um by 136.8 um), and
 every other block is still a schematic. From the top, the picture shows the resistor array, the
 VDD well, the output wells with the input pairs, the steering and Req row, and the three rows of
 tail and sinks. The layout notes are in layout/README.md.
@@ -29,35 +29,52 @@ tail and sinks. The layout notes are in layout/README.md.
 
 ## Results
 
-Every figure below but rho_200m_10M comes from the schematic, from
-`signoff sim signoff/blurt.toml BENCH --corner CORNER` runs of this design on 2026-12-25 and
-from the `signoff run` of `.ci/run` on a clean clone (1058 s in all), whose only failure outside
-the pending list was a pending row for trim_range, met at every corner and since removed; the offset
-figures are over the 20 fixed-seed mismatch samples at tt. rho_200m_10M comes from the
-extracted core in `signoff run signoff/blurt_core.toml --only spec`, whose row
-core_rho_200m_10M runs the same bench. signoff/pending lists every row that is not met.
+The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 104bb57
+on 2026-12-25 (61 minutes in all), unless a row names another run. In that run blurt_core is
+its extracted layout (capacitance only) in every bench, and every other block is its
+schematic. The offset rows are over the 20 fixed-seed mismatch samples at tt, and every other
+row is at tt, ss_hot, ss_cold and ff_cold with nominal matching. signoff/pending lists every row
+that is not met and every part not built yet.
 
-| Row | Limit | Figure | Corner | Bench | Status |
-|---|---|---|---|---|---|
-| rho_200m_10M_tt | 0.93 to 1.05 | 0.980 | tt | rect_200m | met |
-| rho_200m_10M | 0.93 to 1.05, extracted core | 0.940 to 0.999 | tt, ss_cold, ff_cold | rect_200m | met there, no settled value at ss_hot |
-| rho_20m_2M | at least 0.90 | 1.056 | tt | rect_20m | met at tt, missed at ss_hot (0.48) |
-| rho_20m_10M_stretch | at least 0.95 (stretch) | 0.973 | tt | rect_20m_10m | met at tt |
-| offset_residual_a | within 1.5 mV | -0.92 to +0.89 mV in 18 samples | tt | offset | 2 samples out of trim range |
-| offset_residual_b | within 1.5 mV | -0.42 to +0.36 mV in 18 samples | tt | offset | as above |
-| offset_precal_a, _b | reported (sigma) | 8.3 mV, 5.5 mV | tt | offset | reported |
-| trim_step | at most 0.8 mV | 0.7972 to 0.7993 mV | all four | trim | met |
-| trim_range | at least 25 mV | 25.03 to 25.09 mV | all four | trim | met |
-| noise_1M | at most 30 nV/rtHz | 73.2 nV/rtHz | ss_hot | noise | missed |
-| cal_cycles | at most 96 | 87 | tt | cal | met |
-| power_tt | at most 4 mW | 2.32 mW | tt | power | met |
-| bias_startup | at most 10 us | 1.67 us | tt | startup | met |
-| bias_loop_gain | at most 0.9 | 0.595 | tt | bias_loop | met |
+| Row | Limit | Figure | Netlist | Status |
+|---|---|---|---|---|
+| rho_200m_10M | 0.93 to 1.05 | 1.003 to 1.013 | extracted core | met |
+| core_rho_200m_10M (blurt_core.toml) | 0.93 to 1.05 | 1.003 to 1.013 | extracted core | met |
+| rho_20m_2M | at least 0.90 | 0.973 to 1.138 | extracted core | met |
+| rho_20m_10M_stretch | at least 0.95 (stretch) | 0.60 to 0.94 | extracted core | missed, gates nothing |
+| offset_residual_a | within 1.5 mV | -0.40 to +0.85 mV | extracted core | met |
+| offset_residual_b | within 1.5 mV | -0.71 to +0.32 mV | extracted core | met |
+| offset_precal_a, _b | reported (sigma) | 4.28 mV, 3.45 mV | extracted core | reported |
+| trim_step | at most 0.8 mV | 0.797 to 0.799 mV (1) | schematic | met |
+| trim_range | at least 25 mV | 25.03 to 25.09 mV (1) | schematic | met |
+| noise_1M | at most 30 nV/rtHz | 29.27 nV/rtHz | extracted core | met |
+| cal_cycles | at most 96 | 87 | extracted core | met |
+| power_tt | at most 4 mW | 3.67 mW | extracted core | met |
+| bias_startup | at most 10 us | 1.39 to 1.92 us | schematic | met |
+| bias_loop_gain | at most 0.9 | 0.589 to 0.602 | schematic | met |
 
-The block bench core_blk gives G1 = 1.534, G2 = 0.698, a Req curvature of -0.04% over the
-0.3 V swing of M and a dead band of 0.20 mV with the steering free, at tt. The amplitude sweep
-is in the amplitude sweep notes. The model, the logic bench and flow are later parts, and their
-rows stand on the pending list.
+(1) The CI run stopped the trim bench at ss_cold and ff_cold after 30 minutes, so these are
+the figures of `signoff sim signoff/blurt.toml trim --corner CORNER` at each corner on the
+schematic core, from the trim DAC's own design runs.
+
+The project's own rows, from the same CI run:
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| state_a_offset_nominal, state_b_offset_nominal | within 1.5 mV | -0.37 to +0.49 mV | met |
+| g1g2_band | 1.03 to 1.28 | 1.118 to 1.173 | met |
+| m_headroom | at least 100 mV | 125 to 311 mV | met |
+| sink_headroom | at least 100 mV | 24 mV at ss_hot, 162 to 362 mV elsewhere | missed at ss_hot |
+| req_curvature | within 0.5% | -0.63% (ss_cold) to +0.57% (tt) | missed at tt and ss_cold |
+| steer_rest_current | at most 100 nA | 1.4 to 3.4 nA | met |
+| idle_at_peak | at most 100 nA | 0.1 to 57.7 nA | met |
+| idle_output_null_shift | within 23 nA | -8.4 to -5.8 nA | met |
+| shifter and comparator excursions beyond a rail | at most 100 mV | 32 to 66 mV | met |
+| ref_settle | at most 100 us | see the pending list | no value at ff_cold in that run |
+
+The design notes give G1, G2, the dead band and Req per corner, the trim DAC's corners and
+mismatch, and the crossing-corner record. The model, the logic bench and the flow are later
+parts, and their rows stand on the pending list.
 
 ## Set-up on a fresh machine
 

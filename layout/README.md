@@ -17,8 +17,8 @@ layout that must pass, and move its tie or add a line beside its rail to make it
 
 blurt_core.tcl draws the gmF core, its steering devices and Req with the MREF replica, which
 are the devices whose matching sets the rectifier's offset and gain. The references, gate drive
-and pedestals stay on the schematic in blurt_coreaux. The cell is 132.6 um by 136.8 um
-(18,146 um²) and holds 35 devices once LVS has merged the fingers.
+and pedestals stay on the schematic in blurt_coreaux. The cell is 132.0 um by 136.8 um
+(18,064 um²) and holds 35 devices once LVS has merged the fingers.
 
 | Row, from the bottom | Devices | Arrangement |
 |---|---|---|
@@ -59,7 +59,10 @@ against a schematic edited to match.
 
 ### Wiring capacitance
 
-Extraction gives 1,429 fF of wiring in all. The columns of the tail and sinks are contacted over
+The figures in this part are from the core with 200u/10u sinks and tail. The core was then
+redrawn with 400u/5u (four 20 um fingers a unit) and has not been broken down again.
+
+Extraction gave 1,429 fF of wiring in all. The columns of the tail and sinks are contacted over
 the middle 40% of each finger, and their tracks cross there. With full columns, Z and ZC carried
 43.8 fF and 42.5 fF, and ns 42.2 fF, most of it to VBF. The nodes that set the rectifier's speed
 now carry the following:
