@@ -101,8 +101,9 @@ The .noise estimate with the steering held in state A is 29.3 nV/rtHz at ss_hot,
 bench's 1 kOhm of source resistance (noise bench). ngspice has no periodic noise analysis, so
 this is an estimate from .noise with the steering held.
 
-The filters settle in about 56 us at tt after the supply ramp (settle bench), and the IP needs
-its reset released no earlier than 100 us after VDD is up. Whole-circuit benches start from a DC
+The filters settle in 56 us at tt, 73 us at ss_cold and 30 us at ff_cold after the supply ramp
+(settle bench), and the IP needs its reset released no earlier than 100 us after VDD is up. At
+ss_hot they take 144 us, which misses that requirement and is listed. Whole-circuit benches start from a DC
 operating point with a DC supply, so the filters start settled there.
 
 Calibration

@@ -142,6 +142,17 @@ Benches and tools
   steering device off, and the saturation voltages of Req's source and of the sinks come from
   their schematic diodes in blurt_coreaux (xlud, xln), which match them in size and current.
 
+- **Trim bench time at the cold corners.** In CI the trim bench did not finish within 30
+  minutes at ss_cold and ff_cold. Every code's sweep starts from a fresh operating point, and
+  at the cold corners each one needs gmin stepping. A nested sweep of the code, and an input
+  servo that let one DC sweep of the code follow the null, both still needed gmin stepping at
+  every code, and the servo at a gain of 1e6 found no operating point. The bench keeps its
+  sweeps and has 90 minutes; the CI time is listed.
+- **Settling bench at ff_cold.** The 1 us supply ramp stopped the solver on vdd at 0.77 us
+  ('timestep too small'). A 10 us ramp, a 1 nF decoupling capacitor, a 1e12 Ohm shunt and a
+  linear capacitor on VGNA did not help, and neither did gmin or abstol; reltol 1e-4 did, and
+  ff_cold then settles in 29.8 us (extracted core).
+
 Bias, trim DAC and the small blocks
 -----------------------------------
 
