@@ -29,8 +29,8 @@ tail and sinks. The layout notes are in layout/README.md.
 
 ## Results
 
-The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 104bb57
-on 2026-12-25 (61 minutes in all), unless a row names another run. In that run blurt_core is
+The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit c99d8b8
+on 2026-12-25, unless a row names another run. In that run blurt_core is
 its extracted layout (capacitance only) in every bench, and every other block is its
 schematic. The offset rows are over the 20 fixed-seed mismatch samples at tt, and every other
 row is at tt, ss_hot, ss_cold and ff_cold with nominal matching. signoff/pending lists every row
@@ -45,17 +45,18 @@ that is not met and every part not built yet.
 | offset_residual_a | within 1.5 mV | -0.40 to +0.85 mV | extracted core | met |
 | offset_residual_b | within 1.5 mV | -0.71 to +0.32 mV | extracted core | met |
 | offset_precal_a, _b | reported (sigma) | 4.28 mV, 3.45 mV | extracted core | reported |
-| trim_step | at most 0.8 mV | 0.797 to 0.799 mV (1) | schematic | met |
-| trim_range | at least 25 mV | 25.03 to 25.09 mV (1) | schematic | met |
+| trim_step | at most 0.8 mV | 0.797 to 0.799 mV (1) | extracted core | met at three corners |
+| trim_range | at least 25 mV | 25.03 to 25.07 mV (1) | extracted core | met at three corners |
 | noise_1M | at most 30 nV/rtHz | 29.27 nV/rtHz | extracted core | met |
 | cal_cycles | at most 96 | 87 | extracted core | met |
 | power_tt | at most 4 mW | 3.67 mW | extracted core | met |
 | bias_startup | at most 10 us | 1.39 to 1.92 us | schematic | met |
 | bias_loop_gain | at most 0.9 | 0.589 to 0.602 | schematic | met |
 
-(1) The CI run stopped the trim bench at ss_cold and ff_cold after 30 minutes, so these are
-the figures of `signoff sim signoff/blurt.toml trim --corner CORNER` at each corner on the
-schematic core, from the trim DAC's own design runs.
+(1) At tt, ss_hot and ss_cold, from the trim bench's logs of that run (step 0.798, 0.797 and
+0.799 mV). At ff_cold that run fell back to ngspice's transient operating point at one code
+and had not finished when this was written; the trim DAC's own run on the schematic core gives
+0.799 mV and 25.09 mV there. Both rows are on the pending list until a run finishes there.
 
 The project's own rows, from the same CI run:
 
@@ -70,7 +71,7 @@ The project's own rows, from the same CI run:
 | idle_at_peak | at most 100 nA | 0.1 to 57.7 nA | met |
 | idle_output_null_shift | within 23 nA | -8.4 to -5.8 nA | met |
 | shifter and comparator excursions beyond a rail | at most 100 mV | 32 to 66 mV | met |
-| ref_settle | at most 100 us | see the pending list | no value at ff_cold in that run |
+| ref_settle | at most 100 us | 29.8 to 72.8 us, 143.8 us at ss_hot | missed at ss_hot |
 
 The design notes give G1, G2, the dead band and Req per corner, the trim DAC's corners and
 mismatch, and the crossing-corner record. The model, the logic bench and the flow are later
