@@ -257,7 +257,9 @@ schematic or another run.
    * - L6
      - The trim step missed at three corners (0.815, 0.812 and 0.803 mV).
      - serious
-     - Fixed at the four corners, see fault 3 of the next section.
+     - Fixed at the four corners in the trim DAC's runs on the schematic core, see fault 3 of
+       the next section. On the extracted core CI met both rows at tt, ss_hot and ss_cold, and
+       its ff_cold run had not finished (listed).
      - trim (trim_step, trim_range) at every corner.
    * - L7
      - The up shifter's nodes reached -0.43 V and the comparator's nodes 88 mV above VDD.

@@ -73,8 +73,8 @@ The project's own rows, from the same CI run:
 | shifter and comparator excursions beyond a rail | at most 100 mV | 32 to 66 mV | met |
 | ref_settle | at most 100 us | 29.8 to 72.8 us, 143.8 us at ss_hot | missed at ss_hot |
 
-The design notes give G1, G2, the dead band and Req per corner, the trim DAC's corners and
-mismatch, and the crossing-corner record. The model, the logic bench and the flow are later
+core_blk prints G1, G2, the dead band and Req at every corner. The design notes give the trim
+DAC's corners and mismatch, and the crossing-corner record. The model, the logic bench and the flow are later
 parts, and their rows stand on the pending list.
 
 ## Set-up on a fresh machine
