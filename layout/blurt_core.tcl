@@ -47,35 +47,7 @@ set long {2 19}
 # HELPERS
 # Coordinates are in um, and every device is placed by its own origin.
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc device {type name x y parameters} {
-    global made
-    set key [list $type $parameters]
-    if {![info exists made($key)]} {
-        set values [dict merge [sg13g2::${type}_defaults] $parameters]
-        set values [sg13g2::${type}_check $values]
-        set made($key) [magic::gencell_makecell sg13g2::$type {*}$values]
-    }
-    box values 0 0 0 0
-    getcell $made($key) child 0 0 parent ${x}um ${y}um
-    identify $name
-}
+source [file join [file dirname [info script]] helpers.tcl]
 
 # ROWS
 # A row sits on a tie rail 0.6 um tall at its base. Each unit's active starts 1.305 um above
