@@ -106,9 +106,13 @@ alter voff2 dc = 0
 * takes its saturation voltage from xlud, the unit diode at its density. hs is the same for the
 * sinks and the NMOS tail under z, from their node voltages and the vdss of xln, the diode of
 * their own size, current and degeneration.
-let hr = 10
-let hs = 10
-repeat 2
+set hr_keep = 10
+set hs_keep = 10
+foreach vd 0 0.2
+  alter vdif dc = $vd
+  op
+  let hr = $hr_keep
+  let hs = $hs_keep
   foreach dev xgms.xtp xgms.xp1 xgms.xp2 xgms.xop xgms.xon
     let hr = hr + (abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss]) - hr)*((abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss])) lt hr)
   end
@@ -126,10 +130,6 @@ repeat 2
   let hs = hs + (htn - hs)*(htn lt hs)
   set hr_keep = "$&hr"
   set hs_keep = "$&hs"
-  alter vdif dc = 0.2
-  op
-  let hr = $hr_keep
-  let hs = $hs_keep
 end
 let hr_m_mv = hr*1000
 print hr_m_mv
