@@ -8,7 +8,8 @@ BLURT calibration time from reset release to the held codes
 .control
 save v(clk) v(done) i(vdd) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5)
 + v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5)
-tran 2n 12u
+* no signal, so the step may grow to 10 ns between the clock edges
+tran 2n 12u 0 10n
 meas tran idd_reset avg i(vdd) from=1.5u to=1.9u
 let bias_ua = 0
 let bias_ua = -idd_reset*1e6
