@@ -146,8 +146,22 @@ Benches and tools
   minutes at ss_cold and ff_cold. Every code's sweep starts from a fresh operating point, and
   at the cold corners each one needs gmin stepping. A nested sweep of the code, and an input
   servo that let one DC sweep of the code follow the null, both still needed gmin stepping at
-  every code, and the servo at a gain of 1e6 found no operating point. The bench keeps its
-  sweeps and has 90 minutes; the CI time is listed.
+  every code, and the servo at a gain of 1e6 found no operating point. The larger cause was
+  found later (next item).
+- **Matrix fill-in at the cold corners.** rect_200m took 781 s at ff_cold against 180 s at tt
+  with the same number of time points and Newton iterations. ngspice's rusage showed 43,538
+  fill-in entries at ff_cold against 7,433 at tt, and 530 s of the run in the factorisation:
+  the sparse solver chose its pivot order during the gmin steps of the operating point, and
+  kept it. Fix: a 1 TOhm shunt at every node (option rshunt, 1 pA/V), which keeps the
+  diagonal in reach of the ordering. ff_cold then took 197 s with 4,680 fill-in entries, and
+  at tt the calibration time was unchanged and the supply current moved by 0.003%.
+- **Trim sweeps from code to code.** Continuing the trim sweeps from one code to the next did
+  not help further, because the bit lines' level shifters are latches. A DC sweep that moves
+  a bit through mid-rail has no continuous solution, and a nested sweep with the bits moving
+  by eighths of a code stopped where gmin and source stepping both failed. A transient that
+  stepped the code every 500 ns did not settle to a microvolt within the hold (5 uV at tt and
+  80 uV at ss_cold between 70% and 95% of the hold) and stopped on a time step too small. The
+  bench keeps its sweep of each code.
 - **Settling bench at ff_cold.** The 1 us supply ramp stopped the solver on vdd at 0.77 us
   ('timestep too small'). A 10 us ramp, a 1 nF decoupling capacitor, a 1e12 Ohm shunt and a
   linear capacitor on VGNA did not help, and neither did gmin or abstol; reltol 1e-4 did, and
