@@ -56,6 +56,13 @@ layout-check: build/layout/ccpair.gds
 
 .PHONY: layout layout-check
 
+# FLOW
+# routed calibration logic in build/flow, about a minute
+flow:
+	sh flow/run.sh
+
+.PHONY: flow
+
 clean:
 	rm -f build/blurt_cal.vvp
 
