@@ -266,6 +266,54 @@ ff_cold_wcs    ff      -40 C 3.6 V slow     every block works; Req curvature -1.
   ff_hot_3v0_wcs 6.5 uA of idle current, where the schematic gives 5.0 kOhm and 0.06 uA. We did
   not find the cause, and the schematic figures are the ones in the table for those two rows.
 
+Calibration logic layout
+------------------------
+
+blurt_cal runs from VDDD (1.2 V) on a 10 MHz clock. It is synthesised, placed and routed in
+the kit's stock OpenROAD flow with the platform ihp-sg13g2, by `make flow` (flow/run.sh, with
+flow/config.mk and flow/blurt_cal.sdc). The build goes to build/flow and takes about a minute on
+two cores. The flow bench of signoff/blurt.toml runs the same script and prints the slack at each
+corner and the detailed router's violation count.
+
+* Both Liberty corners are loaded in every step and repaired together: slow (1.08 V, 125 C) and
+  fast (1.32 V, -40 C). Hold is repaired with a margin of 0.1 ns.
+* The SDC derates every cell and net delay by 5%, early by 0.95 and late by 1.05, and sets a
+  clock uncertainty of 0.2 ns for setup and 0.05 ns for hold.
+* Each input and output gets 20 ns of the period outside the block for the comparator and the
+  level shifters, and zero as its minimum, so hold is checked against a neighbour with no
+  delay. Inputs are driven by sg13g2_buf_4 and outputs load 10 fF.
+* The flow's tracks are moved to the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5), the
+  global router's layer adjustment is 0.3, and the clock tree's clusters hold at most 8 sinks
+  to respect the Liberty fanout limit.
+
+The flow's own metrics give only the worst slack over both corners, so a step after its final
+report (flow/corner_slack.tcl) writes the worst setup and hold slack of each corner from the
+routed parasitics. The figures below come from the flow bench
+(`signoff sim signoff/blurt.toml flow --corner tt`) and the flow's reports of the same run, at
+commit 7acbed8.
+
+===================================== ==========================================
+Figure                                Routed blurt_cal
+===================================== ==========================================
+Cells (no fill)                       200, of which 30 flip-flops
+Cell area                             3016 um2 (2654 um2 after synthesis)
+Core and die                          8491 um2 core, 129.1 um x 129.1 um die
+Setup slack, slow / fast              78.26 ns / 79.18 ns
+Hold slack, slow / fast               0.388 ns / 0.132 ns
+Route violations                      0 (no antenna violation)
+Power, slow / fast                    19.9 uW / 30.0 uW
+===================================== ==========================================
+
+The setup slack is set by the 20 ns input budget on comp. The worst hold path at the fast corner
+runs between two state registers. Hold repair after the clock tree added three delay cells, on
+comp, on rst_n and on one internal path. The power comes from the flow's report_power with its
+default switching activity on the inputs, not from the FSM's own activity. The flip-flops and
+the clock tree take over 90% of it.
+
+The flow does not check the layout beyond the detailed router's own rules and antenna check.
+Its LVS target fails as installed and is not run, and the routed block is not yet part of the
+analog layout. The benches simulate the RTL through d_cosim.
+
 Ports
 -----
 

@@ -100,6 +100,7 @@ configuration in `signoff/`:
 |---|---|
 | spice/ | one subcircuit a block, and blurt_afe, the analog top |
 | rtl/blurt_cal.sv | calibration state machine |
+| flow/ | OpenROAD flow of the calibration logic: script, design configuration and SDC |
 | benches/ | ngspice decks, one for each row, and block benches |
 | scripts/rho_dc.py | DC transfer ratio from a waveform, the post script of the rect benches |
 | signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
