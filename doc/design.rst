@@ -199,25 +199,34 @@ A few choices are not obvious from the netlist.
 
 The core's own gain falls towards the ends of the trim range, so the end steps are 0.3% (tt)
 to 0.5% (cold corners) larger than the LSB at the centre, and range/31.5 is about 0.1% above it.
-With Ra at 61.01 um the figures are these. The LSB at the centre and the DAC's supply current
-come from the block bench (trimdac), step and range from the trim bench, all from the schematic.
+With Ra at 61.01 um the block bench (trimdac, schematic core) gave an LSB at the centre of
+0.7934 mV (ss_cold) to 0.7956 mV (ss_hot, ff_cold) and a DAC supply current of 43.8 to 55.6 uA.
+On the extracted core the trim bench then missed the step at ff_cold by 0.08% (0.80067 mV, CI
+run of cee61c9) while the range at ss_cold had 0.13% to spare (25.032 mV), so Ra was shortened
+by 0.1% to 60.945 um. The trim bench gives these figures with the extracted core
+(`signoff sim signoff/blurt.toml trim --corner C`, at 09c2614).
 
-======= ============ ============ ============= ===========
-Corner  LSB (mV)     Step (mV)    Range (mV)    Supply (uA)
-======= ============ ============ ============= ===========
-tt      0.7953       0.7978       25.07         53.1
-ss_hot  0.7956       0.7977       25.07         52.8
-ss_cold 0.7934       0.7972       25.03         43.8
-ff_cold 0.7956       0.7993       25.09         55.6
-======= ============ ============ ============= ===========
+======= ================== ================== ============
+Corner  Largest step (mV)  Smallest step (mV) Range (mV)
+======= ================== ================== ============
+tt      0.79743            0.79441            25.045
+ss_hot  0.79627            0.79455            25.046
+ss_cold 0.79781            0.79276            25.006
+ff_cold 0.79988            0.79466            25.057
+======= ================== ================== ============
+
+Both rows now hold at the four corners, with 0.015% of margin on the step at ff_cold and 0.02%
+on the range at ss_cold. The margin is that small because the window for the LSB is 0.8% wide
+and the corners spread the largest step by 0.45%.
 
 The divider draws a further 3.2 uA from VREF at tt. The block bench takes gmF from the core
 itself in state A, as the trim current needed for the null at -1 mV and +1 mV of input, and
 holds TRIM at the TRIMZ level of that null.
 
 The four corners of the limits are not the worst case. At ff, 105 C and 3.0 V, checked once
-outside CI with `--corner ff_cold --at temp=105 --at vdd=3.0`, the LSB is 0.7989 mV (trimdac)
-and the largest step 0.8019 mV with a range of 25.16 mV (trim), so the step is missed by 0.24%.
+outside CI with `--corner ff_cold --at temp=105 --at vdd=3.0` with Ra at 61.01 um and the
+schematic core, the LSB is 0.7989 mV (trimdac) and the largest step 0.8019 mV with a range of
+25.16 mV (trim), so the step is missed by 0.24%. It was not rerun with the shorter Ra.
 No length of Ra meets that corner and ss_cold together. There the replica compresses least,
 the NMOS replica tail's cascode is below saturation (0.15 V against 0.30 V), and the core's
 measured gmF falls 0.1% further below its pairs' gm. At ss, -40 C and 3.6 V the LSB is 0.7940 mV

@@ -4,8 +4,8 @@
 
 * VREF DIVIDER
 * Rb is 25 segments of 20 kOhm. Ra sets the LSB, which is VREF * Ra / (Ra + Rb) / 64
-* referred to the input. Its length puts the largest step and the range of the trim rows
-* midway between their limits over the corners, about 0.795 mV at the centre of the range.
+* referred to the input. Its length puts the largest step (ff_cold) and the range (ss_cold)
+* of the trim rows just inside their limits, about 0.794 mV at the centre of the range.
 xra VREF VA VSS rppd w=1u l=60.945u b=0
 xrb1 VA nd1 VSS rppd w=1u l=77u b=0
 xrb2 nd1 nd2 VSS rppd w=1u l=77u b=0
