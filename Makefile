@@ -15,6 +15,22 @@ build/blurt_cal.vvp: rtl/blurt_cal.sv
 test:
 	$(PYTHON) -m pytest -q tests
 
+# LOGIC BENCH
+# The calibration testbench runs the FSM around the rectifier model, and the reset test runs
+# the FSM alone. The model's module is named after its file, so a stand-in can be given with
+# FSM_MODEL=tests/fsm/blurt_model_standin.sv.
+VVP ?= vvp
+FSM_DIR ?= build/fsm
+FSM_MODEL ?= model/blurt_model.sv
+
+fsm:
+	mkdir -p $(FSM_DIR)
+	$(IVERILOG) -g2012 -DMODEL=$(basename $(notdir $(FSM_MODEL))) -o $(FSM_DIR)/cal_tb.vvp \
+		tests/fsm/blurt_cal_tb.sv rtl/blurt_cal.sv $(FSM_MODEL)
+	$(IVERILOG) -g2012 -o $(FSM_DIR)/reset_tb.vvp tests/fsm/blurt_cal_reset_tb.sv rtl/blurt_cal.sv
+	$(VVP) -n $(FSM_DIR)/cal_tb.vvp
+	$(VVP) -n $(FSM_DIR)/reset_tb.vvp
+
 # amplitude sweep at tt, outside CI: about 14 whole-circuit runs
 # A run that misses a row or prints no ratio must not stop the sweep, since the notes
 # record misses too, so the two signoff commands may fail.
@@ -59,4 +75,4 @@ layout-check: build/layout/ccpair.gds
 clean:
 	rm -f build/blurt_cal.vvp
 
-.PHONY: all test sweep clean
+.PHONY: all test fsm sweep clean
