@@ -105,10 +105,13 @@ module cal_case
   task automatic judge_code(input string state, input logic [5:0] found, input real offset,
                             input real lsb, input real direction);
     int low, high;
-    low  = code_for(offset - direction * allowance(lsb), lsb, direction);
-    high = code_for(offset + direction * allowance(lsb), lsb, direction);
+    string result;
+    low    = code_for(offset - direction * allowance(lsb), lsb, direction);
+    high   = code_for(offset + direction * allowance(lsb), lsb, direction);
+    result = $sformatf("offset %.3f mV, code %0d, allowed %0d to %0d", offset * 1e3, found, low, high);
     judge($sformatf("code %s", state), !unknown({13'd0, found}) && found >= low && found <= high,
-          $sformatf("offset %.3f mV, found %0d, allowed %0d to %0d", offset * 1e3, found, low, high));
+          result);
+    $display("case %0d: state %s %s", INDEX, state, result);
   endtask
 
   task automatic judge(input string name, input bit passed, input string detail);
@@ -211,13 +214,11 @@ module cal_case
     #(STOP - 10.0);
     judge("done", done === 1'b1 && holding, "calibration never finished");
     judge("cycles", done_edge == DONE_EDGE,
-          $sformatf("done on rising edge %0d after release, expected %0d", done_edge, DONE_EDGE));
+          $sformatf("done on rising edge %0d after the last release, expected %0d", done_edge, DONE_EDGE));
     judge_code("A", trim_a, OFFSET_A, model.lsb_a, -1.0);
     judge_code("B", trim_b, OFFSET_B, model.lsb_b, 1.0);
     judge("sequence", sequence_faults == 0, first_sequence_fault);
     judge("hold", hold_faults == 0, first_hold_fault);
-    $display("case %0d: offset A %.3f mV code %0d, offset B %.3f mV code %0d, done on edge %0d",
-             INDEX, OFFSET_A * 1e3, trim_a, OFFSET_B * 1e3, trim_b, done_edge);
   end
 
 endmodule
