@@ -153,6 +153,75 @@ A plain search ends on the highest code that still reads too low, which leaves u
 one sign. While CAL is high, half an LSB is drawn from the trim node of the forced output, so
 the search ends on the code nearest to the null.
 
+Calibration testbench
+---------------------
+
+The FSM is checked in Icarus around the real-number model of the analog path
+(model/blurt_model.sv) at the model's typical parameters, so every comparator decision comes
+from the error current that the model integrates on CAVG. The testbench
+(tests/fsm/blurt_cal_tb.sv) runs 37 calibrations side by side on one 10 MHz clock, each with
+its own FSM, model and reset. A 50 mV sine at 1.3 MHz is applied at the input all through the
+run, so the search also shows that CAL keeps the input out of it.
+
+* 33 cases sweep the offset of state A from -40 to +45 mV, past both ends of the 25 mV trim
+  range, with state B taking the same offsets in reverse order. Two offsets sit exactly on a
+  decision threshold (-17 and +5 LSB).
+* 4 cases add a second reset pulse of 250 ns: in search A, in search B, 25 ns before the edge
+  that sets done, and in hold.
+
+Each case is judged on six checks, and the reset cases on a seventh.
+
+============ ================================================================================
+Check        Passes when
+============ ================================================================================
+done         done is high at the end of the run
+cycles       done rises on the 88th rising clock edge after the last reset release
+code A, B    each code lies within the range that the rule below allows
+sequence     six strobes in each forced state, never both states forced, CAL and LDOFF high
+             whenever a state is forced, no strobe while CAVG is in reset, no unknown output
+hold         after done, the codes and done hold and every other output stays low
+reset values 1 ns after the reset edge, both codes are 32, CAL, FA, LDOFF and CRST are high,
+             and FB, STRB and done are low
+============ ================================================================================
+
+The model gives each offset as the input that nulls its state at the mid code. One code moves
+that null by -lsb_a in state A and by +lsb_b in state B, because each trim feeds its own output
+and z and zc carry the signal with opposite signs. While CAL is high the half-LSB rounding
+shifts the residual by half an LSB, so the search ends on the highest code c for which
+d·offset - (c - 32)·LSB is positive, where d is -1 in state A and +1 in state B. That is the
+code nearest to the null, 31.5 + d·offset/LSB, held to 0 and 63. The comparator offset, referred
+to the input through the integrator gain gmF·Req·gmS·T/CAVG (T is the five integrating cycles),
+can move the threshold either way. We allow twice that, plus 0.05 LSB for the integration step,
+and accept every code between those of offset - allowance and offset + allowance. At the
+model's typical parameters the gain is 17.7 and the allowance 0.18 mV (0.22 LSB).
+
+The reset test (tests/fsm/blurt_cal_reset_tb.sv) runs blurt_cal alone, with comparator
+decisions from a fixed-seed LFSR. Every flip-flop starts unknown. Reset is asserted with the
+clock stopped, held over four rising clock edges, released for a full calibration into hold, and
+asserted again in hold and in mid-search between clock edges. Every output bit is sampled at
+each clock edge under and after reset, and every x or z counts as one unknown.
+
+``make fsm`` runs both, and the command bench fsm in signoff/blurt.toml runs the same target.
+``signoff sim signoff/blurt.toml fsm --corner tt`` gave these figures.
+
+================= ========== ===========
+Figure            Result     Limit
+================= ========== ===========
+checks            226
+failures          0          at most 0
+reset_samples     481
+reset_unknowns    0          at most 0
+================= ========== ===========
+
+Offsets beyond the trim range end on code 0 or 63 in both states. In state A an offset of
+-24.70 mV ends on code 62, where the nearest code is 63, because the residual of 0.05 mV at the
+trial of code 63 gives the comparator 0.8 mV against its 1.2 mV offset. The rule allows 62 and
+63 there.
+
+The planted logic fault (tests/faults/cal_b_decision_inverted.patch) inverts the comparator
+decision in search B only. With it every state B code runs to 0 or 63, and the bench reports
+37 failures.
+
 Trim DAC
 --------
 

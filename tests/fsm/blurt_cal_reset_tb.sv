@@ -69,9 +69,9 @@ module blurt_cal_reset_tb;
     #20 rst_n = 1'b0;
     #1 sample("reset with the clock stopped");
 
-    // clock running under reset
-    #29 running = 1'b1;
-    #330 rst_n = 1'b1;
+    // four rising clock edges under reset
+    #24 running = 1'b1;
+    #335 rst_n = 1'b1;
     after_reset = 1'b1;
 
     // through both searches into hold
