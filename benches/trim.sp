@@ -7,6 +7,7 @@ BLURT trim: input-referred offset at every code of both trim DACs
 vdifsrc difsrc 0 0
 
 .control
+save v(voutp) v(vref) i(vdd)
 * state A forced, input connected, load on, trim B at its mid code
 alter vxfa dc = $&vlogic
 alter vxtb5 dc = $&vlogic
@@ -86,7 +87,9 @@ foreach dac ta tb
       set x63 = "$&xmv"
     end
     set xprev = "$&x"
-    let next = c + 1
+    * every sweep leaves a plot, and 128 of them ran ngspice out of memory under CI's load
+    destroy all
+    let next = $code + 1
     set code = "$&next"
   end
   let zero = ($x31 + $x32)/2

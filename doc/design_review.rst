@@ -257,9 +257,11 @@ schematic or another run.
    * - L6
      - The trim step missed at three corners (0.815, 0.812 and 0.803 mV).
      - serious
-     - Fixed at the four corners in the trim DAC's runs on the schematic core, see fault 3 of
-       the next section. On the extracted core CI met both rows at tt, ss_hot and ss_cold, and
-       its ff_cold run had not finished (listed).
+     - Fixed. The LSB comes from a replica of both halves of gmF, see fault 3 of the next
+       section. On the extracted core the step missed at ff_cold by 0.08% (CI run of cee61c9),
+       and Ra was shortened by 0.1%; the trim bench then gives steps of 0.7963 to 0.7999 mV and
+       ranges of 25.006 to 25.057 mV at the four corners. The spread over mismatch is listed
+       (trim_mismatch).
      - trim (trim_step, trim_range) at every corner.
    * - L7
      - The up shifter's nodes reached -0.43 V and the comparator's nodes 88 mV above VDD.
@@ -332,7 +334,7 @@ input switch, and it ran no whole calibration transient. It found these faults.
      - Fixed. A replica of both new pairs at the core's finger lengths and current densities
        (NMOS at 1/5, PMOS at 1/8 with an 8:5 mirror), PMOS steering switches, a cascoded fixed
        sink and Ra re-centred. Step 0.797 to 0.799 mV and range 25.03 to 25.09 mV at the four
-       corners (trim). The step is 0.802 mV at ff, 105 C, 3.0 V, outside the corners of the
+       corners (trim, schematic core, Ra 61.01 um; L6 above gives the extracted core). The step is 0.802 mV at ff, 105 C, 3.0 V, outside the corners of the
        limits, and the LSB spreads by 4.0% sigma under mismatch (trimdac, 20 samples at tt), so
        step and range hold at nominal matching only; both are recorded in the design notes.
      - trim (trim_step, trim_range) at every corner; trimdac.

@@ -162,6 +162,10 @@ Benches and tools
   stepped the code every 500 ns did not settle to a microvolt within the hold (5 uV at tt and
   80 uV at ss_cold between 70% and 95% of the hold) and stopped on a time step too small. The
   bench keeps its sweep of each code.
+- **Trim bench out of memory.** In the CI run of 64a113c the kernel ended the trim bench at
+  ss_hot after its 128th sweep, with 6.2 GB resident, while another simulation shared the
+  machine. The deck kept the plot of every sweep. Fix: each sweep's plot is destroyed once its
+  crossing is read; a rerun at ss_hot then held 62 MB.
 - **Settling bench at ff_cold.** The 1 us supply ramp stopped the solver on vdd at 0.77 us
   ('timestep too small'). A 10 us ramp, a 1 nF decoupling capacitor, a 1e12 Ohm shunt and a
   linear capacitor on VGNA did not help, and neither did gmin or abstol; reltol 1e-4 did, and

@@ -29,53 +29,56 @@ tail and sinks. The layout notes are in layout/README.md.
 
 ## Results
 
-The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit c99d8b8
-on 2026-12-25, unless a row names another run. In that run blurt_core is
-its extracted layout (capacitance only) in every bench, and every other block is its
-schematic. The offset rows are over the 20 fixed-seed mismatch samples at tt, and every other
-row is at tt, ss_hot, ss_cold and ff_cold with nominal matching. signoff/pending lists every row
-that is not met and every part not built yet.
+The analog figures below come from the `signoff run` of `.ci/run` on a clean clone of commit
+64a113c on 2026-12-25, unless a row names another run. In that run blurt_core is its extracted
+layout (capacitance only) in every bench, and every other block is its schematic. The offset
+rows are over the 20 fixed-seed mismatch samples at tt, and every other row is at tt, ss_hot,
+ss_cold and ff_cold with nominal matching. signoff/pending lists every row that is not met and
+every part not built yet. The datasheet (doc/datasheet.rst) gives each figure per corner.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
 | rho_200m_10M | 0.93 to 1.05 | 1.003 to 1.013 | extracted core | met |
 | core_rho_200m_10M (blurt_core.toml) | 0.93 to 1.05 | 1.003 to 1.013 | extracted core | met |
-| rho_20m_2M | at least 0.90 | 0.973 to 1.138 | extracted core | met |
+| rho_20m_2M | at least 0.90 | 0.974 to 1.138 | extracted core | met |
 | rho_20m_10M_stretch | at least 0.95 (stretch) | 0.60 to 0.94 | extracted core | missed, gates nothing |
 | offset_residual_a | within 1.5 mV | -0.40 to +0.85 mV | extracted core | met |
-| offset_residual_b | within 1.5 mV | -0.71 to +0.32 mV | extracted core | met |
-| offset_precal_a, _b | reported (sigma) | 4.28 mV, 3.45 mV | extracted core | reported |
-| trim_step | at most 0.8 mV | 0.797 to 0.799 mV (1) | extracted core | met at three corners |
-| trim_range | at least 25 mV | 25.03 to 25.07 mV (1) | extracted core | met at three corners |
+| offset_residual_b | within 1.5 mV | -0.70 to +0.33 mV | extracted core | met |
+| offset_precal_a, _b | reported (sigma) | 4.28 mV, 3.44 mV | extracted core | reported |
+| trim_step | at most 0.8 mV | 0.7963 to 0.7999 mV (1) | extracted core | met |
+| trim_range | at least 25 mV | 25.006 to 25.057 mV (1) | extracted core | met |
 | noise_1M | at most 30 nV/rtHz | 29.27 nV/rtHz | extracted core | met |
 | cal_cycles | at most 96 | 87 | extracted core | met |
 | power_tt | at most 4 mW | 3.67 mW | extracted core | met |
 | bias_startup | at most 10 us | 1.39 to 1.92 us | schematic | met |
 | bias_loop_gain | at most 0.9 | 0.589 to 0.602 | schematic | met |
+| fsm_bench, fsm_reset | 0 | 0 failures in 226 checks, 0 unknowns in 481 samples (2) | RTL around the model | met |
+| flow_* | slack at least 0, no violations | setup 78.3 / 79.2 ns, hold 0.388 / 0.132 ns (slow / fast), 0 violations (3) | routed logic | met |
 
-(1) At tt, ss_hot and ss_cold, from the trim bench's logs of that run (step 0.798, 0.797 and
-0.799 mV). At ff_cold that run fell back to ngspice's transient operating point at one code
-and had not finished when this was written; the trim DAC's own run on the schematic core gives
-0.799 mV and 25.09 mV there. Both rows are on the pending list until a run finishes there.
+(1) From `signoff sim signoff/blurt.toml trim --corner C` at 09c2614, the same circuit, because
+the CI run of 64a113c lost the trim bench at ss_hot to a lack of memory (fixed since, see the
+failure notes). (2) `signoff sim signoff/blurt.toml fsm` in the logic bench's own run, Icarus.
+(3) `signoff sim signoff/blurt.toml flow` at 7acbed8, the flow's own extraction.
 
-The project's own rows, from the same CI run:
+The project's own rows, from the CI run of 64a113c:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| state_a_offset_nominal, state_b_offset_nominal | within 1.5 mV | -0.37 to +0.49 mV | met |
-| g1g2_band | 1.03 to 1.28 | 1.118 to 1.173 | met |
+| state_a_offset_nominal, state_b_offset_nominal | within 1.5 mV | -0.37 to +0.48 mV | met |
+| g1g2_band | 1.03 to 1.28 | 1.118 to 1.172 | met |
 | m_headroom | at least 100 mV | 125 to 311 mV | met |
-| sink_headroom | at least 100 mV | 24 mV at ss_hot, 162 to 362 mV elsewhere | missed at ss_hot |
-| req_curvature | within 0.5% | -0.63% (ss_cold) to +0.57% (tt) | missed at tt and ss_cold |
-| steer_rest_current | at most 100 nA | 1.4 to 3.4 nA | met |
-| idle_at_peak | at most 100 nA | 0.1 to 57.7 nA | met |
+| sink_headroom | at least 100 mV | 24 mV at ss_hot, 161 to 362 mV elsewhere | missed at ss_hot |
+| req_curvature | within 0.5% | -0.63% (ss_cold) to +0.55% (tt) | missed at tt and ss_cold |
+| steer_rest_current | at most 100 nA | 1.0 to 3.4 nA | met |
+| idle_at_peak | at most 100 nA | 0.1 to 57.5 nA | met |
 | idle_output_null_shift | within 23 nA | -8.4 to -5.8 nA | met |
 | shifter and comparator excursions beyond a rail | at most 100 mV | 32 to 66 mV | met |
-| ref_settle | at most 100 us | 29.8 to 72.8 us, 143.8 us at ss_hot | missed at ss_hot |
+| ref_settle | at most 100 us | 29.6 to 72.6 us, 143.8 us at ss_hot | missed at ss_hot |
 
-core_blk prints G1, G2, the dead band and Req at every corner. The design notes give the trim
-DAC's corners and mismatch, and the crossing-corner record. The model, the logic bench and the flow are later
-parts, and their rows stand on the pending list.
+That run took 2207 s (37 minutes) on 8 cores while other simulations shared the machine; the
+run of cee61c9 before it took 1565 s (26 minutes) with the machine to itself. core_blk prints
+G1, G2, the dead band and Req at every corner. The design notes give the trim DAC's corners and
+mismatch, the crossing-corner record, the calibration testbench and the routed logic.
 
 ## Set-up on a fresh machine
 
@@ -101,9 +104,10 @@ configuration in `signoff/`:
 | spice/ | one subcircuit a block, and blurt_afe, the analog top |
 | rtl/blurt_cal.sv | calibration state machine |
 | flow/ | OpenROAD flow of the calibration logic: script, design configuration and SDC |
+| model/ | real-number model of the analog path |
 | benches/ | ngspice decks, one for each row, and block benches |
 | scripts/rho_dc.py | DC transfer ratio from a waveform, the post script of the rect benches |
 | signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
 | layout/ | Magic scripts of the drawn cells, with the layout notes |
-| tests/ | tests of the scripts and of the drawn core, their generated cases, and the planted faults |
-| doc/ | design notes, design review, failure notes, amplitude sweep |
+| tests/ | tests of the scripts and of the drawn core, their generated cases, the planted faults, and the calibration testbench (tests/fsm) |
+| doc/ | datasheet, design notes, design review, failure notes, amplitude sweep |
