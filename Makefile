@@ -24,6 +24,16 @@ sweep: all build/venv/bin/python
 	-signoff sim signoff/blurt.toml rect_200m --corner tt --at famp=$(AMPLITUDES)
 	build/venv/bin/python scripts/sweep.py --stamp "$$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"
 
+# model records at every corner, outside CI: the model bench once a corner (block decks, the
+# model and one whole-circuit run each), then the model alone over amplitude, frequency and a
+# spread of offsets. A corner that misses the agreement row still gives its parameters, so the
+# signoff command may fail.
+MODEL_CORNERS = tt,ss_hot,ss_cold,ff_cold
+model-records: all build/venv/bin/python
+	-signoff sim signoff/blurt.toml model --corner $(MODEL_CORNERS) --out build/model-records
+	build/venv/bin/python scripts/model_records.py --runs build/model-records \
+		--stamp "$$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"
+
 build/venv/bin/python:
 	$(PYTHON) -m venv build/venv
 	build/venv/bin/pip install --quiet numpy matplotlib
@@ -59,4 +69,4 @@ layout-check: build/layout/ccpair.gds
 clean:
 	rm -f build/blurt_cal.vvp
 
-.PHONY: all test sweep clean
+.PHONY: all test sweep model-records clean

@@ -13,8 +13,9 @@ module blurt_model #(
     parameter real vsat_s      = 10.0,       // MREF - M level where gmS compresses, V
     parameter real i_rest      = 1.8e-9,     // steering rest current, A
     parameter real q_dead      = 30.0e-15,   // charge lost at each crossing into conduction, C
-    parameter real offset_a    = 0.0,        // input that nulls state A at mid code, V
-    parameter real offset_b    = 0.0,        // input that nulls state B at mid code, V
+    parameter real offset_a    = 0.0,        // input that nulls XP in state A at mid code, V
+    parameter real offset_b    = 0.0,        // input that nulls XP in state B at mid code, V
+    parameter real offset_xp   = 0.0,        // XP - VREF from gmS's own offset current, V
     parameter real lsb_a       = 0.7953e-3,  // trim A step, input-referred, V
     parameter real lsb_b       = 0.7953e-3,  // trim B step, input-referred, V
     parameter real comp_offset = 1.2e-3,     // comparator trip above VREF, V
@@ -34,6 +35,8 @@ module blurt_model #(
 );
 
   localparam real MID_CODE = 31.5;
+  localparam real I_OFF = offset_xp / RL;           // gmS offset current at XP
+  localparam real I_HELD = -I_OFF / (gmS * Req);    // z current that holds XP on VREF when forced
 
   real v_gm;         // gmF input after the input switches
   real i_sig;        // signal current of z; zc carries its negative
@@ -85,8 +88,8 @@ module blurt_model #(
       v_gm       = cal ? 0.0 : vin;
       i_sig      = gmF * vsat_f * $tanh(v_gm / vsat_f);
       round_code = cal ? 0.5 : 0.0;
-      i_z        = i_sig - gmF * (offset_a + lsb_a * ($itor(trim_a) - MID_CODE - round_code));
-      i_zc       = -i_sig + gmF * (offset_b - lsb_b * ($itor(trim_b) - MID_CODE - round_code));
+      i_z        = i_sig - gmF * (offset_a + lsb_a * ($itor(trim_a) - MID_CODE - round_code)) + I_HELD;
+      i_zc       = -i_sig + gmF * (offset_b - lsb_b * ($itor(trim_b) - MID_CODE - round_code)) + I_HELD;
 
       // STEERING
       // A forced state holds its steering device in conduction with the pedestal, which
@@ -109,7 +112,7 @@ module blurt_model #(
       v_m = v_m + (Req * i_m - v_m) * (1.0 - $exp(-dt / tau_m));
 
       // GMS AND THE LOAD
-      i_xp = gmS * vsat_s * $tanh(v_m / vsat_s);
+      i_xp = gmS * vsat_s * $tanh(v_m / vsat_s) + I_OFF;
       if (cap_reset) vout = 0.0;
       else vout = vout + dt / CAVG * (i_xp - (load_off ? 0.0 : vout / RL));
     end
