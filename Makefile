@@ -30,8 +30,8 @@ sweep: all build/venv/bin/python
 # signoff command may fail.
 MODEL_CORNERS = tt,ss_hot,ss_cold,ff_cold
 model-records: all build/venv/bin/python
-	-signoff sim signoff/blurt.toml model --corner $(MODEL_CORNERS) --out build/model-records
-	build/venv/bin/python scripts/model_records.py --runs build/model-records \
+	-signoff sim signoff/blurt.toml model --corner $(MODEL_CORNERS) -j 2 --out build/q/model-records
+	build/venv/bin/python scripts/model_records.py --runs build/q/model-records \
 		--stamp "$$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)"
 
 build/venv/bin/python:

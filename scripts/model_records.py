@@ -73,7 +73,7 @@ def grid(header, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Records of the model at every corner, from the model bench's runs")
-    parser.add_argument("--runs", default="build/model-records", help="--out folder of the model bench's runs")
+    parser.add_argument("--runs", default="build/q/model-records", help="--out folder of the model bench's runs")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--stamp", required=True, help="date and commit of the runs, for the notes")
     parser.add_argument("--params", default="model", help="folder for the committed parameter files")
