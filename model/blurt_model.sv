@@ -3,23 +3,24 @@
 `timescale 1ns / 1ps
 
 module blurt_model #(
-    parameter real gmF         = 321.3e-6,   // input to z, S
-    parameter real Req         = 5317.0,     // small-signal resistance at M, Ohm
-    parameter real gmS         = 207.1e-6,   // MREF - M to XP, S
-    parameter real RL          = 3180.0,     // Ohm
-    parameter real CAVG        = 10.0e-12,   // F
-    parameter real tau_m       = 2.0e-9,     // pole at M, s
-    parameter real vsat_f      = 0.45,       // input level where gmF compresses, V
-    parameter real vsat_s      = 10.0,       // MREF - M level where gmS compresses, V
-    parameter real i_rest      = 1.8e-9,     // steering rest current, A
-    parameter real q_dead      = 30.0e-15,   // charge lost at each crossing into conduction, C
-    parameter real offset_a    = 0.0,        // input that nulls XP in state A at mid code, V
-    parameter real offset_b    = 0.0,        // input that nulls XP in state B at mid code, V
-    parameter real offset_xp   = 0.0,        // XP - VREF from gmS's own offset current, V
-    parameter real lsb_a       = 0.7953e-3,  // trim A step, input-referred, V
-    parameter real lsb_b       = 0.7953e-3,  // trim B step, input-referred, V
-    parameter real comp_offset = 1.2e-3,     // comparator trip above VREF, V
-    parameter real dt          = 0.1e-9      // integration step, s
+    // defaults are the tt figures of params_tt.svh
+    parameter real gmF         = 322.8e-6,  // input to z, S
+    parameter real Req         = 5313.4,    // small-signal resistance at M, Ohm
+    parameter real gmS         = 205.3e-6,  // MREF - M to XP, S
+    parameter real RL          = 3232.8,    // Ohm
+    parameter real CAVG        = 10.07e-12, // F
+    parameter real tau_m       = 0.837e-9,  // pole at M, s
+    parameter real vsat_f      = 0.4215,    // input level where gmF compresses, V
+    parameter real vsat_s      = 0.6932,    // MREF - M level where gmS compresses, V
+    parameter real i_rest      = 1.88e-9,   // steering rest current, A
+    parameter real q_dead      = 56.1e-15,  // charge lost at each crossing into conduction, C
+    parameter real offset_a    = -2.362e-3, // input that nulls XP in state A at mid code, V
+    parameter real offset_b    = 2.361e-3,  // input that nulls XP in state B at mid code, V
+    parameter real offset_xp   = 2.159e-3,  // XP - VREF from gmS's own offset current, V
+    parameter real lsb_a       = 0.7974e-3, // trim A step, input-referred, V
+    parameter real lsb_b       = 0.7974e-3, // trim B step, input-referred, V
+    parameter real comp_offset = 1.281e-3,  // comparator trip above VREF, V
+    parameter real dt          = 0.1e-9     // integration step, s
 ) (
     input  real        vin,        // PINP - PINN, V
     input  logic       cal,

@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -81,15 +80,27 @@ def main(argv=None):
     runs, doc = Path(args.runs), Path(args.doc)
 
     amplitude_rows, freq_rows, cal_rows, agreement_rows, notes = [], [], [], [], []
+    gain_rows, offset_rows = [], []
     curves = {}
     try:
         with tempfile.TemporaryDirectory() as scratch:
             work = Path(scratch)
             for corner in CORNERS:
                 params_file, params, figures = corner_run(runs, corner)
-                shutil.copyfile(params_file, Path(args.params) / f"params_{corner}.svh")
+                (Path(args.params) / f"params_{corner}.svh").write_text(
+                    f"// Copied by scripts/model_records.py from the model bench's run ({args.stamp}).\n"
+                    + params_file.read_text())
                 agreement_rows.append([corner, cell(figures.get("rho_model")), cell(figures.get("rho_circuit")),
                                        cell(figures.get("rho_error"), high=0.02)])
+                p = params
+                gain_rows.append([corner, f"{p['gmF'] * 1e6:.1f}", f"{p['Req'] / 1e3:.3f}", f"{p['gmF'] * p['Req']:.3f}",
+                                  f"{p['gmS'] * 1e6:.1f}", f"{p['RL'] / 1e3:.3f}", f"{p['gmS'] * p['RL']:.3f}",
+                                  f"{p['vsat_f']:.3f}", f"{p['vsat_s']:.3f}", f"{p['tau_m'] * 1e9:.2f}",
+                                  f"{p['CAVG'] * 1e12:.2f}"])
+                offset_rows.append([corner, f"{p['i_rest'] * 1e9:.2f}", f"{p['q_dead'] * 1e15:.1f}",
+                                    f"{p['offset_a'] * 1e3:+.3f}", f"{p['offset_b'] * 1e3:+.3f}",
+                                    f"{p['offset_xp'] * 1e3:+.3f}", f"{p['lsb_a'] * 1e3:.4f}",
+                                    f"{p['comp_offset'] * 1e3:+.3f}"])
 
                 # AMPLITUDE
                 for freq in AMPLITUDE_FREQS:
@@ -126,7 +137,8 @@ def main(argv=None):
 
     # NOTES
     lines = [
-        f".. Written by scripts/model_records.py from the runs of `make model-records` ({args.stamp}); do not edit.",
+        f".. Written by scripts/model_records.py from the model bench's runs at every corner, as `make model-records`",
+        f".. runs them ({args.stamp}); do not edit.",
         "",
         "Agreement with the whole circuit",
         "--------------------------------",
@@ -135,6 +147,16 @@ def main(argv=None):
         "200 mV peak at 10 MHz after calibration). A miss is marked where the error passes 0.02.",
         "",
         *grid(["Corner", "rho_model", "rho_circuit", "rho_error"], agreement_rows),
+        "Parameters",
+        "----------",
+        "",
+        "The parameters that the model bench took from the block decks at each corner, as committed in",
+        "model/params_<corner>.svh.",
+        "",
+        *grid(["Corner", "gmF (uS)", "Req (kOhm)", "G1", "gmS (uS)", "RL (kOhm)", "G2", "vsat_f (V)", "vsat_s (V)",
+               "tau_m (ns)", "CAVG (pF)"], gain_rows),
+        *grid(["Corner", "i_rest (nA)", "q_dead (fC)", "offset_a (mV)", "offset_b (mV)", "offset_xp (mV)", "LSB (mV)",
+               "comp_offset (mV)"], offset_rows),
         "Ratio against amplitude",
         "-----------------------",
         "",
