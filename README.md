@@ -52,11 +52,15 @@ that is not met and every part not built yet.
 | power_tt | at most 4 mW | 3.67 mW | extracted core | met |
 | bias_startup | at most 10 us | 1.39 to 1.92 us | schematic | met |
 | bias_loop_gain | at most 0.9 | 0.589 to 0.602 | schematic | met |
+| model_rho_200m_10M (2) | within 0.02 | 0.003 to 0.008 | model against the extracted core | met |
 
 (1) At tt, ss_hot and ss_cold, from the trim bench's logs of that run (step 0.798, 0.797 and
 0.799 mV). At ff_cold that run fell back to ngspice's transient operating point at one code
 and had not finished when this was written; the trim DAC's own run on the schematic core gives
 0.799 mV and 25.09 mV there. Both rows are on the pending list until a run finishes there.
+
+(2) Not from that CI run: from `signoff sim signoff/blurt.toml model` at the four corners, whose
+figures and records are in the model notes (doc/model.rst).
 
 The project's own rows, from the same CI run:
 
@@ -74,8 +78,8 @@ The project's own rows, from the same CI run:
 | ref_settle | at most 100 us | 29.8 to 72.8 us, 143.8 us at ss_hot | missed at ss_hot |
 
 core_blk prints G1, G2, the dead band and Req at every corner. The design notes give the trim
-DAC's corners and mismatch, and the crossing-corner record. The model, the logic bench and the flow are later
-parts, and their rows stand on the pending list.
+DAC's corners and mismatch, and the crossing-corner record. The logic bench and the flow are
+later parts, and their rows stand on the pending list.
 
 ## Set-up on a fresh machine
 
@@ -102,7 +106,10 @@ configuration in `signoff/`:
 | rtl/blurt_cal.sv | calibration state machine |
 | benches/ | ngspice decks, one for each row, and block benches |
 | scripts/rho_dc.py | DC transfer ratio from a waveform, the post script of the rect benches |
+| model/ | real-number model of the analog path, its rho testbench, and its parameters per corner |
+| scripts/model_bench.py | the model bench: block decks, the model and the whole circuit at one corner |
+| scripts/model_records.py | model records over amplitude, frequency and offsets (`make model-records`) |
 | signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
 | layout/ | Magic scripts of the drawn cells, with the layout notes |
 | tests/ | tests of the scripts and of the drawn core, their generated cases, and the planted faults |
-| doc/ | design notes, design review, failure notes, amplitude sweep |
+| doc/ | design notes, design review, failure notes, amplitude sweep, model notes |
