@@ -196,3 +196,23 @@ def test_model_calibration_finds_both_codes(tmp_path):
     bench.write_parameters(params, path, "test parameters")
     printed = bench.run_model(path, tmp_path, "cal", ["+cal_only"])
     assert (int(printed["trim_a"]), int(printed["trim_b"])) == (25, 28)
+
+
+# RECORDS
+import model_records as records  # noqa: E402
+
+
+def test_record_cells_mark_misses_on_both_sides():
+    assert records.cell(0.92, 0.93, 1.05) == "0.9200 (miss)"
+    assert records.cell(1.06, 0.93, 1.05) == "1.0600 (miss)"
+    assert records.cell(1.00, 0.93, 1.05) == "1.0000"
+    assert records.cell(None) == "--"
+
+
+def test_record_calibration_residuals(tmp_path):
+    # +5 mV in state A ends on code 25 (null at 25.25), -5 mV in state B on code 25 as well
+    code_a, code_b, residual_a, residual_b = records.calibration(dict(PLAIN, comp_offset=0.5e-3), tmp_path, 5e-3)
+    assert (code_a, code_b) == (25, 25)
+    assert residual_a == pytest.approx(5e-3 + 0.8e-3 * (25 - 31.5), abs=1e-9)
+    assert residual_b == pytest.approx(-5e-3 - 0.8e-3 * (25 - 31.5), abs=1e-9)
+    assert abs(residual_a) < 0.4e-3 and abs(residual_b) < 0.4e-3
