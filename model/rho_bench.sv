@@ -54,6 +54,16 @@ module rho_bench;
       vin = amplitude * $sin(2.0 * 3.141592653589793 * frequency * ($realtime - t_signal_ns) * 1.0e-9);
   end
 
+  // The calibration must end before the sine starts.
+  initial begin
+    #1;
+    #(t_signal_ns - 1.0);
+    if (done !== 1'b1) begin
+      $display("error: the calibration had not finished at %0.1f ns", $realtime);
+      $finish;
+    end
+  end
+
   initial begin
     integer file;
     real    t_stop_ns, t_write_ns, period_ns;
@@ -77,10 +87,6 @@ module rho_bench;
     $display("trim_a = %0d", trim_a);
     $display("trim_b = %0d", trim_b);
     if (!$test$plusargs("cal_only")) begin
-      if ($realtime > t_signal_ns) begin
-        $display("error: calibration ended after the sine started");
-        $finish;
-      end
 
       // WAVEFORM
       file = $fopen(out_path, "w");

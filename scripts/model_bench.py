@@ -297,6 +297,8 @@ def circuit_rho(folder, header, netlist):
     text = ngspice(deck, folder)
     if "bias did not start" in text:
         raise BenchError("the whole circuit's bias did not start")
+    if not re.search(r"^cal_us = [0-9.]", text, re.M):
+        raise BenchError("the whole circuit's calibration never asserted done")
     try:
         ratio, _, _ = rho_dc.rho_dc(rho_dc.read_wrdata(str(folder / "rho.dat")), SIGNAL_FREQ, SIGNAL_CYCLES, 0.01)
     except rho_dc.DataError as error:
@@ -319,9 +321,7 @@ def environment():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model of the rectifier against the whole circuit at one corner")
-    parser.add_argument("--no-circuit", action="store_true",
-                        help="block decks and the model only, for the records")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
 
     try:
         folder, header, netlist, corner = environment()
@@ -335,15 +335,14 @@ def main(argv=None):
 
         # MODEL AND CIRCUIT
         rho_model = model_rho(params_file, folder, 0.2, SIGNAL_FREQ)
-        rho_circuit = None if args.no_circuit else circuit_rho(folder, header, netlist)
+        rho_circuit = circuit_rho(folder, header, netlist)
     except BenchError as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
 
     print(f"rho_model = {rho_model:.6f}")
-    if rho_circuit is not None:
-        print(f"rho_circuit = {rho_circuit:.6f}")
-        print(f"rho_error = {agreement(rho_model, rho_circuit):.6f}")
+    print(f"rho_circuit = {rho_circuit:.6f}")
+    print(f"rho_error = {agreement(rho_model, rho_circuit):.6f}")
     return 0
 
 

@@ -198,6 +198,13 @@ def test_model_calibration_finds_both_codes(tmp_path):
     assert (int(printed["trim_a"]), int(printed["trim_b"])) == (25, 28)
 
 
+def test_model_run_fails_when_the_calibration_is_late(tmp_path):
+    path = tmp_path / "params.svh"
+    bench.write_parameters(PLAIN, path, "test parameters")
+    with pytest.raises(bench.BenchError, match="failed"):
+        bench.run_model(path, tmp_path, "early", ["+tsig=5000"])
+
+
 # RECORDS
 import model_records as records  # noqa: E402
 
