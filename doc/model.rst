@@ -132,4 +132,19 @@ We note these points about the records.
   comparator's offset over the gain of the integration. Beyond the trim range it stops at code 0
   or 63 and the residual passes 1.5 mV, as expected.
 
+Planted fault
+-------------
+
+The fault insw_short_gate (tests/faults/insw_short_gate.patch) ties the gate of the shorting
+PMOS on INP to CAL instead of calb. The PMOS then conducts in normal operation and pulls INP
+toward VREF, while the NMOS beside it still shorts the input during calibration. The input
+switch is not among the model's blocks, so the model keeps its figure and the agreement row
+must catch the slip.
+
+`signoff run` of a configuration holding only the model bench and this fault, with
+`--only faults -j 2`, caught it in 18 minutes (1080 s): the planted copy at four corners, then the
+clean row. With the fault the whole circuit gives 0.994 (tt), 0.942 (ss_hot), 0.995 (ss_cold)
+and 1.027 (ff_cold), all inside the 0.93 to 1.05 of the transistor rows, and the error reaches
+0.069 at ss_hot against 0.02.
+
 .. include:: model_records.rst
