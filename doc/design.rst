@@ -153,6 +153,75 @@ A plain search ends on the highest code that still reads too low, which leaves u
 one sign. While CAL is high, half an LSB is drawn from the trim node of the forced output, so
 the search ends on the code nearest to the null.
 
+Calibration testbench
+---------------------
+
+The FSM is checked in Icarus around the real-number model of the analog path
+(model/blurt_model.sv) at the model's typical parameters, so every comparator decision comes
+from the error current that the model integrates on CAVG. The testbench
+(tests/fsm/blurt_cal_tb.sv) runs 37 calibrations side by side on one 10 MHz clock, each with
+its own FSM, model and reset. A 50 mV sine at 1.3 MHz is applied at the input all through the
+run, so the search also shows that CAL keeps the input out of it.
+
+* 33 cases sweep the offset of state A from -40 to +45 mV, past both ends of the 25 mV trim
+  range, with state B taking the same offsets in reverse order. Two offsets sit exactly on a
+  decision threshold (-17 and +5 LSB).
+* 4 cases add a second reset pulse of 250 ns: in search A, in search B, 25 ns before the edge
+  that sets done, and in hold.
+
+Each case is judged on six checks, and the reset cases on a seventh.
+
+============ ================================================================================
+Check        Passes when
+============ ================================================================================
+done         done is high at the end of the run
+cycles       done rises on the 88th rising clock edge after the last reset release
+code A, B    each code lies within the range that the rule below allows
+sequence     six strobes in each forced state, never both states forced, CAL and LDOFF high
+             whenever a state is forced, no strobe while CAVG is in reset, no unknown output
+hold         after done, the codes and done hold and every other output stays low
+reset values 1 ns after the reset edge, both codes are 32, CAL, FA, LDOFF and CRST are high,
+             and FB, STRB and done are low
+============ ================================================================================
+
+The model gives each offset as the input that nulls its state at the mid code. One code moves
+that null by -lsb_a in state A and by +lsb_b in state B, because each trim feeds its own output
+and z and zc carry the signal with opposite signs. While CAL is high the half-LSB rounding
+shifts the residual by half an LSB, so the search ends on the highest code c for which
+d·offset - (c - 32)·LSB is positive, where d is -1 in state A and +1 in state B. That is the
+code nearest to the null, 31.5 + d·offset/LSB, held to 0 and 63. The comparator offset, referred
+to the input through the integrator gain gmF·Req·gmS·T/CAVG (T is the five integrating cycles),
+can move the threshold either way. We allow twice that, plus 0.05 LSB for the integration step,
+and accept every code between those of offset - allowance and offset + allowance. At the
+model's typical parameters the gain is 17.7 and the allowance 0.18 mV (0.22 LSB).
+
+The reset test (tests/fsm/blurt_cal_reset_tb.sv) runs blurt_cal alone, with comparator
+decisions from a fixed-seed LFSR. Every flip-flop starts unknown. Reset is asserted with the
+clock stopped, held over four rising clock edges, released for a full calibration into hold, and
+asserted again in hold and in mid-search between clock edges. Every output bit is sampled at
+each clock edge under and after reset, and every x or z counts as one unknown.
+
+``make fsm`` runs both, and the command bench fsm in signoff/blurt.toml runs the same target.
+``signoff sim signoff/blurt.toml fsm --corner tt`` gave these figures.
+
+================= ========== ===========
+Figure            Result     Limit
+================= ========== ===========
+checks            226
+failures          0          at most 0
+reset_samples     481
+reset_unknowns    0          at most 0
+================= ========== ===========
+
+Offsets beyond the trim range end on code 0 or 63 in both states. In state A an offset of
+-24.70 mV ends on code 62, where the nearest code is 63, because the residual of 0.05 mV at the
+trial of code 63 gives the comparator 0.8 mV against its 1.2 mV offset. The rule allows 62 and
+63 there.
+
+The planted logic fault (tests/faults/cal_b_decision_inverted.patch) inverts the comparator
+decision in search B only. With it every state B code runs to 0 or 63, and the bench reports
+37 failures.
+
 Trim DAC
 --------
 
@@ -199,25 +268,34 @@ A few choices are not obvious from the netlist.
 
 The core's own gain falls towards the ends of the trim range, so the end steps are 0.3% (tt)
 to 0.5% (cold corners) larger than the LSB at the centre, and range/31.5 is about 0.1% above it.
-With Ra at 61.01 um the figures are these. The LSB at the centre and the DAC's supply current
-come from the block bench (trimdac), step and range from the trim bench, all from the schematic.
+With Ra at 61.01 um the block bench (trimdac, schematic core) gave an LSB at the centre of
+0.7934 mV (ss_cold) to 0.7956 mV (ss_hot, ff_cold) and a DAC supply current of 43.8 to 55.6 uA.
+On the extracted core the trim bench then missed the step at ff_cold by 0.08% (0.80067 mV, CI
+run of cee61c9) while the range at ss_cold had 0.13% to spare (25.032 mV), so Ra was shortened
+by 0.1% to 60.945 um. The trim bench gives these figures with the extracted core
+(`signoff sim signoff/blurt.toml trim --corner C`, at 09c2614).
 
-======= ============ ============ ============= ===========
-Corner  LSB (mV)     Step (mV)    Range (mV)    Supply (uA)
-======= ============ ============ ============= ===========
-tt      0.7953       0.7978       25.07         53.1
-ss_hot  0.7956       0.7977       25.07         52.8
-ss_cold 0.7934       0.7972       25.03         43.8
-ff_cold 0.7956       0.7993       25.09         55.6
-======= ============ ============ ============= ===========
+======= ================== ================== ============
+Corner  Largest step (mV)  Smallest step (mV) Range (mV)
+======= ================== ================== ============
+tt      0.79743            0.79441            25.045
+ss_hot  0.79627            0.79455            25.046
+ss_cold 0.79781            0.79276            25.006
+ff_cold 0.79988            0.79466            25.057
+======= ================== ================== ============
+
+Both rows now hold at the four corners, with 0.015% of margin on the step at ff_cold and 0.02%
+on the range at ss_cold. The margin is that small because the window for the LSB is 0.8% wide
+and the corners spread the largest step by 0.45%.
 
 The divider draws a further 3.2 uA from VREF at tt. The block bench takes gmF from the core
 itself in state A, as the trim current needed for the null at -1 mV and +1 mV of input, and
 holds TRIM at the TRIMZ level of that null.
 
 The four corners of the limits are not the worst case. At ff, 105 C and 3.0 V, checked once
-outside CI with `--corner ff_cold --at temp=105 --at vdd=3.0`, the LSB is 0.7989 mV (trimdac)
-and the largest step 0.8019 mV with a range of 25.16 mV (trim), so the step is missed by 0.24%.
+outside CI with `--corner ff_cold --at temp=105 --at vdd=3.0` with Ra at 61.01 um and the
+schematic core, the LSB is 0.7989 mV (trimdac) and the largest step 0.8019 mV with a range of
+25.16 mV (trim), so the step is missed by 0.24%. It was not rerun with the shorter Ra.
 No length of Ra meets that corner and ss_cold together. There the replica compresses least,
 the NMOS replica tail's cascode is below saturation (0.15 V against 0.30 V), and the core's
 measured gmF falls 0.1% further below its pairs' gm. At ss, -40 C and 3.6 V the LSB is 0.7940 mV
@@ -265,6 +343,54 @@ ff_cold_wcs    ff      -40 C 3.6 V slow     every block works; Req curvature -1.
 * On the extracted core, the core_blk run at ff_hot_3v0 gave a negative Req and the one at
   ff_hot_3v0_wcs 6.5 uA of idle current, where the schematic gives 5.0 kOhm and 0.06 uA. We did
   not find the cause, and the schematic figures are the ones in the table for those two rows.
+
+Calibration logic layout
+------------------------
+
+blurt_cal runs from VDDD (1.2 V) on a 10 MHz clock. It is synthesised, placed and routed in
+the kit's stock OpenROAD flow with the platform ihp-sg13g2, by `make flow` (flow/run.sh, with
+flow/config.mk and flow/blurt_cal.sdc). The build goes to build/flow and takes about a minute on
+two cores. The flow bench of signoff/blurt.toml runs the same script and prints the slack at each
+corner and the detailed router's violation count.
+
+* Both Liberty corners are loaded in every step and repaired together: slow (1.08 V, 125 C) and
+  fast (1.32 V, -40 C). Hold is repaired with a margin of 0.1 ns.
+* The SDC derates every cell and net delay by 5%, early by 0.95 and late by 1.05, and sets a
+  clock uncertainty of 0.2 ns for setup and 0.05 ns for hold.
+* Each input and output gets 20 ns of the period outside the block for the comparator and the
+  level shifters, and zero as its minimum, so hold is checked against a neighbour with no
+  delay. Inputs are driven by sg13g2_buf_4 and outputs load 10 fF.
+* The flow's tracks are moved to the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5), the
+  global router's layer adjustment is 0.3, and the clock tree's clusters hold at most 8 sinks
+  to respect the Liberty fanout limit.
+
+The flow's own metrics give only the worst slack over both corners, so a step after its final
+report (flow/corner_slack.tcl) writes the worst setup and hold slack of each corner from the
+routed parasitics. The figures below come from the flow bench
+(`signoff sim signoff/blurt.toml flow --corner tt`) and the flow's reports of the same run, at
+commit 7acbed8.
+
+===================================== ==========================================
+Figure                                Routed blurt_cal
+===================================== ==========================================
+Cells (no fill)                       200, of which 30 flip-flops
+Cell area                             3016 um2 (2654 um2 after synthesis)
+Core and die                          8491 um2 core, 129.1 um x 129.1 um die
+Setup slack, slow / fast              78.26 ns / 79.18 ns
+Hold slack, slow / fast               0.388 ns / 0.132 ns
+Route violations                      0 (no antenna violation)
+Power, slow / fast                    19.9 uW / 30.0 uW
+===================================== ==========================================
+
+The setup slack is set by the 20 ns input budget on comp. The worst hold path at the fast corner
+runs between two state registers. Hold repair after the clock tree added three delay cells, on
+comp, on rst_n and on one internal path. The power comes from the flow's report_power with its
+default switching activity on the inputs, not from the FSM's own activity. The flip-flops and
+the clock tree take over 90% of it.
+
+The flow does not check the layout beyond the detailed router's own rules and antenna check.
+Its LVS target fails as installed and is not run, and the routed block is not yet part of the
+analog layout. The benches simulate the RTL through d_cosim.
 
 Ports
 -----

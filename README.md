@@ -78,8 +78,8 @@ The project's own rows, from the same CI run:
 | ref_settle | at most 100 us | 29.8 to 72.8 us, 143.8 us at ss_hot | missed at ss_hot |
 
 core_blk prints G1, G2, the dead band and Req at every corner. The design notes give the trim
-DAC's corners and mismatch, and the crossing-corner record. The logic bench and the flow are
-later parts, and their rows stand on the pending list.
+DAC's corners and mismatch, and the crossing-corner record. The model notes give the model's
+agreement with the whole circuit at every corner and its records.
 
 ## Set-up on a fresh machine
 
@@ -104,6 +104,7 @@ configuration in `signoff/`:
 |---|---|
 | spice/ | one subcircuit a block, and blurt_afe, the analog top |
 | rtl/blurt_cal.sv | calibration state machine |
+| flow/ | OpenROAD flow of the calibration logic: script, design configuration and SDC |
 | benches/ | ngspice decks, one for each row, and block benches |
 | scripts/rho_dc.py | DC transfer ratio from a waveform, the post script of the rect benches |
 | model/ | real-number model of the analog path, its rho testbench, and its parameters per corner |
