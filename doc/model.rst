@@ -99,9 +99,9 @@ through scripts/rho_dc.py over the last 10 cycles. The bench prints rho_model, r
 rho_error, and exits non-zero when any simulation or measurement fails. The row
 model_rho_200m_10M holds rho_error to 0.02 at every corner.
 
-It took 290 s to 317 s a corner, two corners at a time, in the run below: about 50 s for the
-block deck, 25 s for the comparator deck, under a second for the model and about 220 s for the
-whole circuit.
+It took 278 s to 308 s a corner, two corners at a time, in the run below: 44 s to 52 s for the
+block deck, 25 s for the comparator deck, under a second for the model and 209 s to 231 s for
+the whole circuit.
 
 Agreement and records
 ---------------------
@@ -128,7 +128,7 @@ We note these points about the records.
 * At 350 mV and 10 MHz every corner falls below 0.93, from the compression of both gm stages.
   That point lies beyond the ±220 mV of the fitted DC curves, so the tanh shapes are
   extrapolated there.
-* For offsets up to ±25 mV the calibration leaves at most 0.46 mV, which is half an LSB and the
+* For offsets up to ±25 mV the calibration leaves at most 0.41 mV, which is half an LSB and the
   comparator's offset over the gain of the integration. Beyond the trim range it stops at code 0
   or 63 and the residual passes 1.5 mV, as expected.
 

@@ -1,4 +1,4 @@
-// Copied by scripts/model_records.py from the model bench's run (2026-12-25, runs of commit bb594fa).
+// Copied by scripts/model_records.py from the model bench's run (2026-12-25, runs of commit 59cae9b).
 // Written by scripts/model_bench.py from the block decks at ss_cold.
 `define BLURT_MODEL_PARAMS #( \
     .gmF(3.067915e-04), \
@@ -10,10 +10,10 @@
     .vsat_f(3.039222e-01), \
     .vsat_s(5.255564e-01), \
     .i_rest(1.750841e-09), \
-    .q_dead(4.641971e-14), \
-    .offset_a(-1.570572e-03), \
-    .offset_b(1.569923e-03), \
-    .offset_xp(6.595171e-04), \
-    .lsb_a(7.857496e-04), \
-    .lsb_b(7.857496e-04), \
+    .q_dead(4.641972e-14), \
+    .offset_a(-1.570604e-03), \
+    .offset_b(1.569956e-03), \
+    .offset_xp(6.595167e-04), \
+    .lsb_a(7.849528e-04), \
+    .lsb_b(7.849528e-04), \
     .comp_offset(1.015500e-03))
