@@ -17,8 +17,8 @@ module blurt_model #(
     parameter real offset_a    = -2.362e-3, // input that nulls XP in state A at mid code, V
     parameter real offset_b    = 2.361e-3,  // input that nulls XP in state B at mid code, V
     parameter real offset_xp   = 2.159e-3,  // XP - VREF from gmS's own offset current, V
-    parameter real lsb_a       = 0.7974e-3, // trim A step, input-referred, V
-    parameter real lsb_b       = 0.7974e-3, // trim B step, input-referred, V
+    parameter real lsb_a       = 0.7966e-3, // trim A step, input-referred, V
+    parameter real lsb_b       = 0.7966e-3, // trim B step, input-referred, V
     parameter real comp_offset = 1.281e-3,  // comparator trip above VREF, V
     parameter real dt          = 0.1e-9     // integration step, s
 ) (
