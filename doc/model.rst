@@ -85,9 +85,9 @@ so they weigh the curve as the 200 mV figure does. The LSB and the offsets are i
 gmF, so the trim current per code is the DAC's.
 
 The crossing charge is taken at 20 mV rather than at 200 mV, so that the 200 mV figure tests
-the crossing model instead of repeating a measurement at that point. At 20 mV the crossings
-take about a third of the mean at M, and the transient drifts by about 1% a cycle during its
-first microsecond, which is why its window starts at 1 us.
+the crossing model instead of repeating a measurement at that point. At 20 mV and tt the
+crossings take about a third of the mean at M, and the transient drifts by about 1% a cycle
+during its first microsecond, which is why its window starts at 1 us.
 
 Model bench
 -----------
