@@ -54,11 +54,13 @@ every part not built yet. The datasheet (doc/datasheet.rst) gives each figure pe
 | bias_loop_gain | at most 0.9 | 0.589 to 0.602 | schematic | met |
 | fsm_bench, fsm_reset | 0 | 0 failures in 226 checks, 0 unknowns in 481 samples (2) | RTL around the model | met |
 | flow_* | slack at least 0, no violations | setup 78.3 / 79.2 ns, hold 0.388 / 0.132 ns (slow / fast), 0 violations (3) | routed logic | met |
+| model_rho_200m_10M | within 0.02 | 0.003 to 0.008 (4) | model against the extracted core | met |
 
 (1) From `signoff sim signoff/blurt.toml trim --corner C` at 09c2614, the same circuit, because
 the CI run of 64a113c lost the trim bench at ss_hot to a lack of memory (fixed since, see the
 failure notes). (2) `signoff sim signoff/blurt.toml fsm` in the logic bench's own run, Icarus.
-(3) `signoff sim signoff/blurt.toml flow` at 7acbed8, the flow's own extraction.
+(3) `signoff sim signoff/blurt.toml flow` at 7acbed8, the flow's own extraction. (4) From `signoff sim signoff/blurt.toml model` at the four corners, whose figures and records
+are in the model notes (doc/model.rst).
 
 The project's own rows, from the CI run of 64a113c:
 
@@ -78,7 +80,8 @@ The project's own rows, from the CI run of 64a113c:
 That run took 2207 s (37 minutes) on 8 cores while other simulations shared the machine; the
 run of cee61c9 before it took 1565 s (26 minutes) with the machine to itself. core_blk prints
 G1, G2, the dead band and Req at every corner. The design notes give the trim DAC's corners and
-mismatch, the crossing-corner record, the calibration testbench and the routed logic.
+mismatch, the crossing-corner record, the calibration testbench and the routed logic. The model notes give the model's agreement
+with the whole circuit at every corner and its records.
 
 ## Set-up on a fresh machine
 
@@ -104,10 +107,12 @@ configuration in `signoff/`:
 | spice/ | one subcircuit a block, and blurt_afe, the analog top |
 | rtl/blurt_cal.sv | calibration state machine |
 | flow/ | OpenROAD flow of the calibration logic: script, design configuration and SDC |
-| model/ | real-number model of the analog path |
 | benches/ | ngspice decks, one for each row, and block benches |
 | scripts/rho_dc.py | DC transfer ratio from a waveform, the post script of the rect benches |
+| model/ | real-number model of the analog path, its rho testbench, and its parameters per corner |
+| scripts/model_bench.py | the model bench: block decks, the model and the whole circuit at one corner |
+| scripts/model_records.py | model records over amplitude, frequency and offsets (`make model-records`) |
 | signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
 | layout/ | Magic scripts of the drawn cells, with the layout notes |
 | tests/ | tests of the scripts and of the drawn core, their generated cases, the planted faults, and the calibration testbench (tests/fsm) |
-| doc/ | datasheet, design notes, design review, failure notes, amplitude sweep |
+| doc/ | datasheet, design notes, design review, failure notes, amplitude sweep, model notes |
