@@ -92,4 +92,13 @@ flow:
 clean:
 	rm -f build/blurt_cal.vvp
 
-.PHONY: all test fsm sweep model-records clean
+# picture of the calibration search on the model, committed
+doc/search.png: model/search_bench.sv model/blurt_model.sv rtl/blurt_cal.sv scripts/search_plot.py build/venv/bin/python
+	mkdir -p build/search
+	$(IVERILOG) -g2012 -o build/search/search.vvp model/search_bench.sv model/blurt_model.sv rtl/blurt_cal.sv
+	cd build/search && vvp -n search.vvp
+	build/venv/bin/python scripts/search_plot.py build/search/search.dat $@
+
+search-plot: doc/search.png
+
+.PHONY: all test fsm sweep model-records search-plot clean

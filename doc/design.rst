@@ -4,9 +4,9 @@ BLURT design notes
 BLURT is a self-calibrating full-wave rectifier built on the MVDTA technique, on IHP SG13G2 with
 sg13_hv MOS only. An Arbel-Goldminz transconductor gmF drives its z and zc outputs through two
 common-gate NMOS steering devices into Req, a grounded resistor of two saturated NMOS, so the node
-M falls by G1·|vin|. A second Arbel-Goldminz stage gmS converts MREF - M, where MREF is a replica
+M falls by G1·abs(vin). A second Arbel-Goldminz stage gmS converts MREF - M, where MREF is a replica
 of Req at rest, into the output currents XP and XN, each loaded by RL (rppd) to VREF and CAVG
-(cmim). The DC output is VOUTP - VREF = G1·G2·mean|vin|.
+(cmim). The DC output is VOUTP - VREF = G1·G2·mean(abs(vin)).
 
 These notes describe the circuit as built. Where it differs from the plan, the reason is given,
 and those changes went through the review recorded in the design review table. Figures are from
