@@ -142,7 +142,7 @@ switch is not among the model's blocks, so the model keeps its figure and the ag
 must catch the slip.
 
 `signoff run` of a configuration holding only the model bench and this fault, with
-`--only faults -j 2`, caught it in 18 minutes (1080 s): the planted copy at four corners, then the
+`--only faults -j 2`, caught it in 19 minutes (1157 s): the planted copy at four corners, then the
 clean row. With the fault the whole circuit gives 0.994 (tt), 0.942 (ss_hot), 0.995 (ss_cold)
 and 1.027 (ff_cold), all inside the 0.93 to 1.05 of the rows on rect_200m, and the error reaches
 0.069 at ss_hot against 0.02.
