@@ -97,14 +97,17 @@ ratio of the LPG-derived currents to the PMOS tail, which takes LPU from VBP. Ap
 threshold offsets one device at a time, the review of the redesign found 2.95 mV sigma at tt
 before calibration, 70% of it from these two devices. That is well inside the trim's 25 mV.
 
-The .noise estimate with the steering held in state A is 29.3 nV/rtHz at ss_hot, including the
+The .noise estimate with the steering held in state A is 29.6 nV/rtHz at ss_hot, including the
 bench's 1 kOhm of source resistance (noise bench). ngspice has no periodic noise analysis, so
 this is an estimate from .noise with the steering held.
 
-The filters settle in 56 us at tt, 73 us at ss_cold and 30 us at ff_cold after the supply ramp
-(settle bench), and the IP needs its reset released no earlier than 100 us after VDD is up. At
-ss_hot they take 144 us, which misses that requirement and is listed. Whole-circuit benches start from a DC
-operating point with a DC supply, so the filters start settled there.
+The filters' pass devices are 0.5u/10u MOS held on. With 20 um of length they settled in 144 us
+at ss_hot, against the 100 us after which the reset may be released. At 10 um they settle in
+30 us at tt, 84 us at ss_hot, 40 us at ss_cold and 17 us at ff_cold after the supply ramp
+(settle bench, schematic blocks with the extracted core, on this change before its commit), and
+the noise at ss_hot rose from 29.3 to 29.6 nV/rtHz.
+Whole-circuit benches start from a DC operating point with a DC supply, so the filters start
+settled there.
 
 Calibration
 -----------

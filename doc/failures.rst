@@ -260,6 +260,13 @@ noise_1M (at most 30 nV/rtHz at ss_hot), now met:
    (noise bench at the mid code, extracted core). At the end codes the review of the redesign
    found up to 30.35 nV/rtHz with the earlier DAC; that case is listed.
 
+ref_settle (filters settled within 100 us of the supply ramp), now met:
+
+1. The filters' pass devices (0.5u/20u MOS held on) settled in 144 us at ss_hot, where they
+   are weakest. At 10 um of length they settle in 84 us at ss_hot and 17 to 40 us elsewhere
+   (settle bench), with the noise at ss_hot at 29.6 nV/rtHz against 30, rho_20m_2M at ss_hot
+   at 0.975 and the nominal offsets at tt at +0.28 and -0.27 mV.
+
 req_curvature (within 0.5% at every corner), still missed:
 
 1. Follower width alone (xr1, xr1r and xvcd from 6.0 to 7.5 um): the curvature moves by about

@@ -5,15 +5,16 @@
 * LOCAL MIRROR REFERENCES
 * Every large current source of the core mirrors a local diode through an RC filter. Unfiltered,
 * the beta multiplier's noise reached z through the tenfold mirrors at about 140 nV/rtHz
-* input-referred. The filters on LPG and LPU take about 70 us to settle after power-up, which
-* sets the minimum reset time. The degenerated sources mirror lpg0, a one-unit PMOS diode with
-* ten times their resistance, and vbl copies LPG into an NMOS diode of the sinks' own size, so
-* the bias core's single reference devices do not set the N/P current ratio.
+* input-referred. The filters on LPG and LPU, with those of gmS, take up to 84 us (ss_hot) to
+* settle after power-up, which sets the minimum reset time. The degenerated sources mirror
+* lpg0, a one-unit PMOS diode with ten times their resistance, and vbl copies LPG into an NMOS
+* diode of the sinks' own size, so the bias core's single reference devices do not set the N/P
+* current ratio.
 xlu lus VBN VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xluc lpg0 VBNC lus VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlud lpg0 lpg0 lur VDD sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 xlur VDD lur VSS rppd w=2u l=380u b=0
-xlpf LPG VSS lpg0 lpg0 sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlpf LPG VSS lpg0 lpg0 sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclpf LPG VDD cap_cmim w=60u l=60u
 
 xlp vbl LPG lpr VDD sg13_hv_pmos w=160u l=2u ng=10 as=32.6p ad=27.2p ps=196u pd=163u
@@ -27,7 +28,7 @@ xcvbf VSS VBF VSS VSS sg13_hv_nmos w=100u l=100u as=34p ad=34p ps=201u pd=201u
 
 * PMOS TAIL GATE
 * The PMOS tail has no room for degeneration at 3.0 V, so it takes a filtered copy of VBP.
-xlpuf LPU VSS VBP VBP sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlpuf LPU VSS VBP VBP sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclpu LPU VDD cap_cmim w=60u l=60u
 
 * CASCODE GATE

@@ -12,21 +12,21 @@ xun uns VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.
 xunc tg0 VBNC uns VSS sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
 xtd tg0 tg0 tdr VDD sg13_hv_pmos w=32u l=2u ng=2 as=10.9p ad=5.44p ps=65.4u pd=32.7u
 xtdr VDD tdr VSS rppd w=2u l=95u b=0
-xtf tg VSS tg0 tg0 sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtf tg VSS tg0 tg0 sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xctf tg VDD cap_cmim w=60u l=60u
 
 xup sg0 tg0 upr VDD sg13_hv_pmos w=32u l=2u ng=2 as=10.9p ad=5.44p ps=65.4u pd=32.7u
 xupr VDD upr VSS rppd w=2u l=95u b=0
 xsd sg0 sg0 sdr VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
 xsdr sdr VSS VSS rppd w=2u l=180u b=0
-xsf sg VDD sg0 VSS sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsf sg VDD sg0 VSS sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcsf sg VSS cap_cmim w=60u l=60u
 
 xud og0 sg0 udr VSS sg13_hv_nmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
 xudr udr VSS VSS rppd w=2u l=180u b=0
 xod og0 og0 odr VDD sg13_hv_pmos w=32u l=2u ng=2 as=10.9p ad=5.44p ps=65.4u pd=32.7u
 xodr VDD odr VSS rppd w=2u l=225u b=0
-xof og VSS og0 og0 sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xof og VSS og0 og0 sg13_hv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcof og VDD cap_cmim w=60u l=60u
 
 * FOLD CASCODE GATE
