@@ -53,7 +53,7 @@ VREF                         1.65 V                 mid-rail, from the system's 
 Input peak                   5 to 350 mV            judged at 20 mV and 200 mV
 Input frequency              up to 10 MHz
 CLK                          10 MHz                 200 ps edges through 50 Ohm in the benches
-Reset release after power-up at least 150 us        the reference settling below
+Reset release after power-up at least 100 us        the reference settling below
 ============================ ====================== ============================================
 
 Calibration
@@ -87,12 +87,12 @@ the start-up calibration, at nominal matching. The design gain is one.
 ================= ========== ========== ========== ========== ==================
 Condition         tt         ss_hot     ss_cold    ff_cold    Limit
 ================= ========== ========== ========== ========== ==================
-200 mV, 10 MHz    1.0133     1.0032     1.0052     1.0134     0.93 to 1.05
-20 mV, 2 MHz      1.0784     0.9735     1.1381     1.1181     at least 0.90
-20 mV, 10 MHz     0.8188     0.6015     0.9006     0.9420     0.95 (stretch, missed)
+200 mV, 10 MHz    1.0118     1.0034     1.0045     1.0105     0.93 to 1.05
+20 mV, 2 MHz      1.0763     0.9747     1.1347     1.1219     at least 0.90
+20 mV, 10 MHz     0.8176     0.6027     0.8975     0.9457     0.95 (stretch, missed)
 ================= ========== ========== ========== ========== ==================
 
-All three are extracted, from the CI run of 64a113c. The 20 mV, 10 MHz row is a stretch goal
+All three are extracted, from the CI run of 5ce2ea1. The 20 mV, 10 MHz row is a stretch goal
 and gates nothing. The small-signal gain G1·G2 (core_blk, extracted) is 1.125 (tt), 1.118
 (ss_hot), 1.172 (ss_cold) and 1.148 (ff_cold); both input pairs compress, so the chord gain at
 200 mV is 0.88 to 0.96 of it.
@@ -107,37 +107,34 @@ pre-calibration figure is the null at the mid code (32) of both trims.
 =============================== ================================= ==================== =========
 Figure                          20 mismatch samples at tt         Nominal, 4 corners   Limit
 =============================== ================================= ==================== =========
-State A, before calibration     -3.73 to +9.01 mV, sigma 4.28 mV  +1.50 to +2.99 mV
-State B, before calibration     -8.17 to +3.33 mV, sigma 3.44 mV  -2.94 to -1.49 mV
-State A, after calibration      -0.40 to +0.85 mV                 -0.16 to +0.48 mV    ±1.5 mV
-State B, after calibration      -0.70 to +0.33 mV                 -0.37 to +0.14 mV    ±1.5 mV
+State A, before calibration     -3.76 to +8.97 mV, sigma 4.28 mV  +1.57 to +2.81 mV
+State B, before calibration     -8.03 to +3.46 mV, sigma 3.44 mV  -2.88 to -1.50 mV
+State A, after calibration      -0.51 to +0.43 mV                 -0.17 to +0.43 mV    ±1.5 mV
+State B, after calibration      -0.67 to +0.36 mV                 -0.33 to +0.16 mV    ±1.5 mV
 =============================== ================================= ==================== =========
 
 At nominal matching the searches end on codes 34 (tt, ss_hot), 33 (ss_cold) and 35 (ff_cold)
-in both states. All figures are from the CI run of 64a113c.
+in both states. All figures are from the CI run of 5ce2ea1.
 
 Trim and comparator
 ~~~~~~~~~~~~~~~~~~~
 
 Each trim DAC is a six-bit bipolar current DAC whose LSB is a fixed fraction of a replica of
 gmF, so the input-referred step holds over process and temperature. The figures come from the
-trim bench with the extracted core (`signoff sim signoff/blurt.toml trim --corner C` at
-09c2614), because the CI run of 64a113c lost its ss_hot run to a lack of memory (the plots of
-its 128 sweeps, since freed after each sweep).
+trim bench with the extracted core, CI run of 5ce2ea1.
 
 ======================== ========= ========= ========= ========= ==============
 Figure                   tt        ss_hot    ss_cold   ff_cold   Limit
 ======================== ========= ========= ========= ========= ==============
-Largest step (mV)        0.7974    0.7963    0.7978    0.7999    at most 0.8
-Smallest step (mV)       0.7944    0.7946    0.7928    0.7947
-Range from zero (mV)     25.045    25.046    25.006    25.057    at least 25
+Largest step (mV)        0.7975    0.7963    0.7978    0.7998    at most 0.8
+Range from zero (mV)     25.045    25.046    25.007    25.057    at least 25
 ======================== ========= ========= ========= ========= ==============
 
 The window holds at nominal matching only: over the 20 mismatch samples at tt the LSB at the
 centre spreads by 4.0% sigma (trimdac block bench, schematic core, earlier Ra of 61.01 um).
 
 The comparator is a StrongARM latch that reads XP against VREF. Its offset and decision time
-come from its block bench (comp_blk, schematic, CI run of 64a113c). During the search the
+come from its block bench (comp_blk, schematic, CI run of 5ce2ea1). During the search the
 error current integrates on CAVG for five clock cycles (T = 500 ns), so the comparator offset
 is divided at the input by the integrator gain G1·gmS·T/CAVG. The gain below is computed from
 the model bench's parameters at each corner (model notes, at 59cae9b).
@@ -160,11 +157,11 @@ Calibration, noise, power and bias
 Figure                         Value                                      Limit
 ============================== ========================================== ================
 Calibration time               87 cycles of 10 MHz at every corner        at most 96
-Input-referred noise at 1 MHz  29.27 nV/rtHz at ss_hot                    at most 30
+Input-referred noise at 1 MHz  29.59 nV/rtHz at ss_hot                    at most 30
 Supply power                   3.67 mW at tt, 3.3 V, 27 C                 at most 4 mW
 Bias start-up                  1.39 (ff_cold) to 1.92 us (ss_hot)         at most 10 us
 Bias loop gain                 0.589 to 0.602                             at most 0.9
-Reference settling             29.6 (ff_cold) to 143.8 us (ss_hot)        100 us, missed
+Reference settling             16.7 (ff_cold) to 84.1 us (ss_hot)         at most 100 us
 ============================== ========================================== ================
 
 The noise figure is a .noise estimate with the steering held in state A and both trims at the
@@ -172,7 +169,7 @@ mid code, because ngspice has no periodic noise analysis and its devices are sil
 transient. The power is the larger of the calibration and the normal operation with a 200 mV,
 10 MHz input, from a transient. The reference settling is the time after the supply ramp until
 the output rests within 0.1 mV, so reset must be released later than that. All are from the
-CI run of 64a113c (noise, calibration and power with the extracted core, bias on its
+CI run of 5ce2ea1 (noise, calibration and power with the extracted core, bias on its
 schematic).
 
 Model
@@ -182,14 +179,14 @@ A real-number SystemVerilog model of the analog path (model/blurt_model.sv, desc
 model notes) takes its gm, pole, Req and offset parameters from block decks at each corner. The
 model bench runs those decks, the model after its own calibration and the whole circuit at
 200 mV and 10 MHz in one command (`signoff sim signoff/blurt.toml model --corner C`, extracted
-core, at 59cae9b).
+core, CI run of 5ce2ea1).
 
 ======================== ========= ========= ========= ========= ==============
 Figure                   tt        ss_hot    ss_cold   ff_cold   Limit
 ======================== ========= ========= ========= ========= ==============
-ρDC, model               1.0103    1.0108    1.0001    1.0090
-ρDC, whole circuit       1.0133    1.0032    1.0052    1.0134
-Difference               0.0029    0.0076    0.0051    0.0044    at most 0.02
+ρDC, model               1.0103    1.0107    1.0001    1.0090
+ρDC, whole circuit       1.0118    1.0034    1.0045    1.0105
+Difference               0.0014    0.0074    0.0044    0.0015    at most 0.02
 ======================== ========= ========= ========= ========= ==============
 
 Calibration logic
@@ -198,12 +195,10 @@ Calibration logic
 The calibration logic (rtl/blurt_cal.sv) is checked by a self-checking testbench around the
 model, with offsets across the whole trim range and beyond it in both states, resets in the
 middle of a search, and the hold after DONE. It passes all 226 checks of its 37 cases, and a
-reset test in Icarus finds no unknown output in 481 samples (`signoff sim signoff/blurt.toml
-fsm`, Icarus). Routed in the kit's standard cells by the stock OpenROAD flow, it has 200 cells
+reset test in Icarus finds no unknown output in 481 samples (CI run of 5ce2ea1). Routed in the kit's standard cells by the stock OpenROAD flow, it has 200 cells
 (30 flip-flops) and 3016 um² of cell area. With a 5% derate the setup slack at 10 MHz is 78.3
 ns (slow Liberty, 1.08 V, 125 C) and 79.2 ns (fast, 1.32 V, -40 C), the hold slack 0.388 ns
-and 0.132 ns, and the router reports no violation (`signoff sim signoff/blurt.toml flow`, at
-7acbed8). The flow estimates 19.9 uW (slow) to 30.0 uW (fast) at its default switching
+and 0.132 ns, and the router reports no violation (CI run of 5ce2ea1). The flow estimates 19.9 uW (slow) to 30.0 uW (fast) at its default switching
 activity, which adds under 1% to the supply power.
 
 Curves
@@ -230,7 +225,7 @@ Open items
 ----------
 
 These figures are missed and are listed in the project's pending list with their attempts in
-the failure notes: the reference settling at ss_hot (143.8 us against 100), two of the
-project's own rows on the core (sink headroom at ss_hot, 24 mV against 100, and Req's
-curvature, -0.63% to +0.55% against 0.5%), and the stretch row at 20 mV and 10 MHz. The trim
+the failure notes: two of the project's own rows on the core (sink headroom at ss_hot, 24 mV
+against 100, and Req's curvature, -0.61% to +0.55% against 0.5%), and the stretch row at 20 mV
+and 10 MHz. The trim
 step and range hold at nominal matching only (the LSB spreads by 4.0% sigma over mismatch).

@@ -249,10 +249,11 @@ schematic or another run.
    * - L5
      - Noise 73.2 nV/rtHz at ss_hot against 30.
      - serious
-     - Fixed for noise. Degenerated sources with RC-filtered local references, third attempt in the
-       failure notes. 29.3 nV/rtHz at ss_hot. bias_startup holds. The reference settling
-       takes 56 us at tt and 73 us at ss_cold but 144 us at ss_hot, against the 100 us
-       reset requirement, and is listed (ref_settle).
+     - Fixed. Degenerated sources with RC-filtered local references, third attempt in the
+       failure notes. bias_startup holds. The filters first settled in 144 us at ss_hot,
+       against the 100 us reset requirement; with their pass devices at half the length they
+       settle in 17 to 84 us, and the noise at ss_hot is 29.6 nV/rtHz (settle and noise
+       benches, extracted core).
      - noise (noise_1M); bias_startup; settle (ref_settle) at every corner; rect_20m_10m at tt.
    * - L6
      - The trim step missed at three corners (0.815, 0.812 and 0.803 mV).

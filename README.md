@@ -29,59 +29,55 @@ tail and sinks. The layout notes are in layout/README.md.
 
 ## Results
 
-The analog figures below come from the `signoff run` of `.ci/run` on a clean clone of commit
-64a113c on 2026-12-25, unless a row names another run. In that run blurt_core is its extracted
-layout (capacitance only) in every bench, and every other block is its schematic. The offset
-rows are over the 20 fixed-seed mismatch samples at tt, and every other row is at tt, ss_hot,
-ss_cold and ff_cold with nominal matching. signoff/pending lists every row that is not met and
-every part not built yet. The datasheet (doc/datasheet.rst) gives each figure per corner.
+The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 5ce2ea1
+on 2026-12-25. In that run blurt_core is its extracted layout (capacitance only) in every
+bench, and every other block is its schematic. The offset rows are over the 20 fixed-seed
+mismatch samples at tt, and every other row is at tt, ss_hot, ss_cold and ff_cold with nominal
+matching. signoff/pending lists every row that is not met and every part not built yet. The
+datasheet (doc/datasheet.rst) gives each figure per corner.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| rho_200m_10M | 0.93 to 1.05 | 1.003 to 1.013 | extracted core | met |
-| core_rho_200m_10M (blurt_core.toml) | 0.93 to 1.05 | 1.003 to 1.013 | extracted core | met |
-| rho_20m_2M | at least 0.90 | 0.974 to 1.138 | extracted core | met |
-| rho_20m_10M_stretch | at least 0.95 (stretch) | 0.60 to 0.94 | extracted core | missed, gates nothing |
-| offset_residual_a | within 1.5 mV | -0.40 to +0.85 mV | extracted core | met |
-| offset_residual_b | within 1.5 mV | -0.70 to +0.33 mV | extracted core | met |
+| rho_200m_10M | 0.93 to 1.05 | 1.003 to 1.012 | extracted core | met |
+| core_rho_200m_10M (blurt_core.toml) | 0.93 to 1.05 | 1.003 to 1.012 | extracted core | met |
+| rho_20m_2M | at least 0.90 | 0.975 to 1.135 | extracted core | met |
+| rho_20m_10M_stretch | at least 0.95 (stretch) | 0.603 to 0.946 | extracted core | missed, gates nothing |
+| offset_residual_a | within 1.5 mV | -0.51 to +0.43 mV | extracted core | met |
+| offset_residual_b | within 1.5 mV | -0.67 to +0.36 mV | extracted core | met |
 | offset_precal_a, _b | reported (sigma) | 4.28 mV, 3.44 mV | extracted core | reported |
-| trim_step | at most 0.8 mV | 0.7963 to 0.7999 mV (1) | extracted core | met |
-| trim_range | at least 25 mV | 25.006 to 25.057 mV (1) | extracted core | met |
-| noise_1M | at most 30 nV/rtHz | 29.27 nV/rtHz | extracted core | met |
+| trim_step | at most 0.8 mV | 0.7963 to 0.7998 mV | extracted core | met |
+| trim_range | at least 25 mV | 25.007 to 25.057 mV | extracted core | met |
+| noise_1M | at most 30 nV/rtHz | 29.59 nV/rtHz | extracted core | met |
 | cal_cycles | at most 96 | 87 | extracted core | met |
 | power_tt | at most 4 mW | 3.67 mW | extracted core | met |
 | bias_startup | at most 10 us | 1.39 to 1.92 us | schematic | met |
 | bias_loop_gain | at most 0.9 | 0.589 to 0.602 | schematic | met |
-| fsm_bench, fsm_reset | 0 | 0 failures in 226 checks, 0 unknowns in 481 samples (2) | RTL around the model | met |
-| flow_* | slack at least 0, no violations | setup 78.3 / 79.2 ns, hold 0.388 / 0.132 ns (slow / fast), 0 violations (3) | routed logic | met |
-| model_rho_200m_10M | within 0.02 | 0.003 to 0.008 (4) | model against the extracted core | met |
+| model_rho_200m_10M | within 0.02 | 0.0014 to 0.0074 | model against the extracted core | met |
+| fsm_bench, fsm_reset | 0 | 0 failures in 226 checks, 0 unknowns in 481 samples | RTL around the model, Icarus | met |
+| flow_* | slack at least 0, no violations | setup 78.3 / 79.2 ns, hold 0.388 / 0.132 ns (slow / fast), 0 violations | routed logic, the flow's own extraction | met |
 
-(1) From `signoff sim signoff/blurt.toml trim --corner C` at 09c2614, the same circuit, because
-the CI run of 64a113c lost the trim bench at ss_hot to a lack of memory (fixed since, see the
-failure notes). (2) `signoff sim signoff/blurt.toml fsm` in the logic bench's own run, Icarus.
-(3) `signoff sim signoff/blurt.toml flow` at 7acbed8, the flow's own extraction. (4) From `signoff sim signoff/blurt.toml model` at the four corners, whose figures and records
-are in the model notes (doc/model.rst).
-
-The project's own rows, from the CI run of 64a113c:
+The project's own rows, from the same run:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| state_a_offset_nominal, state_b_offset_nominal | within 1.5 mV | -0.37 to +0.48 mV | met |
+| state_a_offset_nominal, state_b_offset_nominal | within 1.5 mV | -0.33 to +0.43 mV | met |
 | g1g2_band | 1.03 to 1.28 | 1.118 to 1.172 | met |
 | m_headroom | at least 100 mV | 125 to 311 mV | met |
 | sink_headroom | at least 100 mV | 24 mV at ss_hot, 161 to 362 mV elsewhere | missed at ss_hot |
-| req_curvature | within 0.5% | -0.63% (ss_cold) to +0.55% (tt) | missed at tt and ss_cold |
-| steer_rest_current | at most 100 nA | 1.0 to 3.4 nA | met |
+| req_curvature | within 0.5% | -0.61% (ss_cold) to +0.55% (tt) | missed at tt and ss_cold |
+| steer_rest_current | at most 100 nA | 0.7 to 3.1 nA | met |
 | idle_at_peak | at most 100 nA | 0.1 to 57.5 nA | met |
 | idle_output_null_shift | within 23 nA | -8.4 to -5.8 nA | met |
 | shifter and comparator excursions beyond a rail | at most 100 mV | 32 to 66 mV | met |
-| ref_settle | at most 100 us | 29.6 to 72.6 us, 143.8 us at ss_hot | missed at ss_hot |
+| ref_settle | at most 100 us | 16.7 to 84.1 us | met |
 
-That run took 2207 s (37 minutes) on 8 cores while other simulations shared the machine; the
-run of cee61c9 before it took 1565 s (26 minutes) with the machine to itself. core_blk prints
-G1, G2, the dead band and Req at every corner. The design notes give the trim DAC's corners and
-mismatch, the crossing-corner record, the calibration testbench and the routed logic. The model notes give the model's agreement
-with the whole circuit at every corner and its records.
+That run ended SIGNOFF OPEN for blurt.toml (only the two missed project rows above fail, both
+on the pending list) and SIGNOFF PASS for blurt_core.toml, and took 2387 s (40 minutes) on 8
+cores against the 30 that CI aims at: 31 minutes for the rows of blurt.toml and 8.4 for its
+three planted faults. core_blk prints G1, G2, the dead band and Req at every corner. The design
+notes give the trim DAC's corners and mismatch, the crossing-corner record, the calibration
+testbench and the routed logic. The model notes give the model's agreement with the whole
+circuit at every corner and its records.
 
 ## Set-up on a fresh machine
 
