@@ -96,7 +96,7 @@ clean:
 doc/search.png: model/search_bench.sv model/blurt_model.sv rtl/blurt_cal.sv scripts/search_plot.py build/venv/bin/python
 	mkdir -p build/search
 	$(IVERILOG) -g2012 -o build/search/search.vvp model/search_bench.sv model/blurt_model.sv rtl/blurt_cal.sv
-	cd build/search && vvp -n search.vvp
+	cd build/search && $(VVP) -n search.vvp
 	build/venv/bin/python scripts/search_plot.py build/search/search.dat $@
 
 search-plot: doc/search.png
