@@ -104,8 +104,8 @@ this is an estimate from .noise with the steering held.
 The filters' pass devices are 0.5u/10u MOS held on. With 20 um of length they settled in 144 us
 at ss_hot, against the 100 us after which the reset may be released. At 10 um they settle in
 30 us at tt, 84 us at ss_hot, 40 us at ss_cold and 17 us at ff_cold after the supply ramp
-(settle bench, schematic blocks with the extracted core, on this change before its commit), and
-the noise at ss_hot rose from 29.3 to 29.6 nV/rtHz.
+(settle bench, extracted core, CI run of 5ce2ea1), and the noise at ss_hot rose from 29.3 to
+29.6 nV/rtHz.
 Whole-circuit benches start from a DC operating point with a DC supply, so the filters start
 settled there.
 
