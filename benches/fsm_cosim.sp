@@ -7,9 +7,11 @@ BLURT calibration FSM in d_cosim with a stand-in comparator
 .param target_b=18
 
 * CLOCK AND RESET
-vclk clk_src 0 pulse(0 {vddd} 25n 200p 200p {period/2-200p} {period})
-rclk clk_src clk 50
-cw_clk clk 0 20f
+* The clock is digital, as in the rig, with its first rising edge at 25 ns.
+vclkc clkc 0 0.5
+aclk clkc clk clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[{1/period} {1/period}] duty_cycle=0.5 init_phase=90
++ rise_delay=1p fall_delay=1p)
 * Icarus sees no edge on a reset that is low from time zero, so the outputs would stay
 * undriven until the first clock edge. Reset is asserted at 2 ns to use the asynchronous path.
 vrst rstn 0 pwl(0 {vddd} 2n {vddd} 2.2n 0 1u 0 1.0002u {vddd})
@@ -53,10 +55,8 @@ cw_done done 0 20f
 .tran 1n 10u
 
 * FIGURES
-.meas tran t_edge0 when v(clk)={vddd/2} rise=1 td=1u
-.meas tran t_edge1 when v(clk)={vddd/2} rise=2 td=1u
 .meas tran t_done when v(done)={vddd/2} rise=1
-.meas tran cycles param='floor((t_done-t_edge0)/(t_edge1-t_edge0))'
+.meas tran cycles param='floor((t_done-1u-25n)/period)'
 .meas tran code_a find v(code_a) at=9.9u
 .meas tran code_b find v(code_b) at=9.9u
 .meas tran cal_reset find v(cal) at=10n

@@ -1,9 +1,10 @@
-BLURT input-referred offset in each steering state, before and after calibration
+BLURT calibration, and the input-referred offset in each steering state before and after it
 
 .param famp=0 fsig=1meg tsig=1
 .include $ROOT/benches/include/rig.spice
 .include $ROOT/benches/cosim/blurt_cal.spice
 .csparam vdddc = {vddd}
+.csparam trelc = {trel}
 
 * FSM
 xfsm clk rstn comp ta0_f ta1_f ta2_f ta3_f ta4_f ta5_f tb0_f tb1_f tb2_f tb3_f tb4_f tb5_f
@@ -17,10 +18,10 @@ rfstrb strb_f strb 50
 * OVERRIDES
 * After calibration the bench takes the state and code lines from its own sources. Four
 * phases of 2 us follow: state A then B at the mid code, and A then B at the found code.
-vselm selm 0 pwl(0 0 11u 0 11.001u 1)
-vselc selc 0 pwl(0 0 11u 0 11.001u 1 15u 1 15.001u 0)
-vfax fa_x 0 pwl(0 0 11u 0 11.001u {vddd} 13u {vddd} 13.001u 0 15u 0 15.001u {vddd} 17u {vddd} 17.001u 0)
-vfbx fb_x 0 pwl(0 0 13u 0 13.001u {vddd} 15u {vddd} 15.001u 0 17u 0 17.001u {vddd})
+vselm selm 0 pwl(0 0 9.5u 0 9.501u 1)
+vselc selc 0 pwl(0 0 9.5u 0 9.501u 1 13.5u 1 13.501u 0)
+vfax fa_x 0 pwl(0 0 9.5u 0 9.501u {vddd} 11.5u {vddd} 11.501u 0 13.5u 0 13.501u {vddd} 15.5u {vddd} 15.501u 0)
+vfbx fb_x 0 pwl(0 0 11.5u 0 11.501u {vddd} 13.5u {vddd} 13.501u 0 15.5u 0 15.501u {vddd})
 vmid5 mid5 0 {vddd}
 vmid0 mid0 0 0
 bmfa fa_m 0 v = v(fa_f)*(1-v(selm)) + v(fa_x)*v(selm)
@@ -57,15 +58,15 @@ rftb5 tb5_m tb5 50
 * output lag of RL and CAVG. The output falls with the input in state A and rises in state B, and
 * each crossing is taken in that direction, because the output can still be settling from the
 * previous phase through zero when a ramp starts.
-vdifsrc difsrc 0 pwl(0 0 11u 0 11.2u -40m 12.1u 40m 13u -40m 13.2u -40m 14.1u 40m 15u -40m
-+ 15.2u -10m 16.1u 10m 17u -10m 17.2u -10m 18.1u 10m 19u -10m)
+vdifsrc difsrc 0 pwl(0 0 9.5u 0 9.7u -40m 10.6u 40m 11.5u -40m 11.7u -40m 12.6u 40m 13.5u -40m
++ 13.7u -10m 14.6u 10m 15.5u -10m 15.7u -10m 16.6u 10m 17.5u -10m)
 .control
 save v(voutp) v(vref) v(done) i(vdd) v(dif)
 + v(ta0_f) v(ta1_f) v(ta2_f) v(ta3_f) v(ta4_f) v(ta5_f) v(tb0_f) v(tb1_f) v(tb2_f) v(tb3_f) v(tb4_f) v(tb5_f)
 * The ramps are slow, so the step may grow to 10 ns; the clock edges and the comparator
 * still set their own. At tt this moved the figures by 4 uV and took a third off the run.
-tran 2n 19u 0 10n
-meas tran idd_reset avg i(vdd) from=1.5u to=1.9u
+tran 2n 17.5u 0 10n
+meas tran idd_reset avg i(vdd) from=0.3u to=0.45u
 let bias_ua = 0
 let bias_ua = -idd_reset*1e6
 if bias_ua < 300
@@ -74,21 +75,26 @@ if bias_ua < 300
 end
 meas tran t_done when v(done)=0.6 rise=1
 
+* CYCLES
+* clock periods from the first rising edge after reset release to the edge that raises done
+let t_edge0 = 25n + 100n*ceil((trelc - 25n)/100n)
+let cycles = floor((t_done - t_edge0)/100n + 0.5)
+
 * FOUND CODES
 foreach bit ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
-  meas tran l$bit find v({$bit}_f) at=10.9u
+  meas tran l$bit find v({$bit}_f) at=9.4u
 end
 let code_a = floor((lta0 + 2*lta1 + 4*lta2 + 8*lta3 + 16*lta4 + 32*lta5)/vdddc + 0.5)
 let code_b = floor((ltb0 + 2*ltb1 + 4*ltb2 + 8*ltb3 + 16*ltb4 + 32*ltb5)/vdddc + 0.5)
 let e = v(voutp) - v(vref)
-meas tran t1u when e=0 fall=1 td=11.2u
-meas tran t1d when e=0 rise=1 td=12.1u
-meas tran t2u when e=0 rise=1 td=13.2u
-meas tran t2d when e=0 fall=1 td=14.1u
-meas tran t3u when e=0 fall=1 td=15.2u
-meas tran t3d when e=0 rise=1 td=16.1u
-meas tran t4u when e=0 rise=1 td=17.2u
-meas tran t4d when e=0 fall=1 td=18.1u
+meas tran t1u when e=0 fall=1 td=9.7u
+meas tran t1d when e=0 rise=1 td=10.6u
+meas tran t2u when e=0 rise=1 td=11.7u
+meas tran t2d when e=0 fall=1 td=12.6u
+meas tran t3u when e=0 fall=1 td=13.7u
+meas tran t3d when e=0 rise=1 td=14.6u
+meas tran t4u when e=0 rise=1 td=15.7u
+meas tran t4d when e=0 fall=1 td=16.6u
 meas tran v1u find v(dif) at=t1u
 meas tran v1d find v(dif) at=t1d
 meas tran v2u find v(dif) at=t2u
@@ -104,6 +110,7 @@ let residual_b_mv = 500*(v4u + v4d)
 let cal_us = t_done*1e6
 print bias_ua
 print cal_us
+print cycles
 print code_a
 print code_b
 print precal_a_mv

@@ -1,6 +1,6 @@
 BLURT rectifier, 200 mV peak at 10 MHz after calibration
 
-.param famp=200m fsig=10meg tsig=11u tstop=13u
+.param famp=200m fsig=10meg tsig=9.5u tstop=11.5u tmax=2n
 .include $ROOT/benches/include/rig.spice
 .include $ROOT/benches/include/fsm.spice
 .include $ROOT/benches/include/rect_run.spice

@@ -1,6 +1,6 @@
 BLURT rectifier, 20 mV peak at 2 MHz after calibration
 
-.param famp=20m fsig=2meg tsig=11u tstop=19u
+.param famp=20m fsig=2meg tsig=9.5u tstop=17.5u tmax=10n
 .include $ROOT/benches/include/rig.spice
 .include $ROOT/benches/include/fsm.spice
 .include $ROOT/benches/include/rect_run.spice

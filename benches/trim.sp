@@ -21,7 +21,10 @@ if bias_ua < 300
 end
 
 * SWEEPS
-* each code gets a sweep of 2.4 mV around the previous code's crossing; code 0 a wide one
+* Each code's sweep needs an operating point of its own, with gmin stepping, and that is most of
+* the run. Code 0 gets a coarse sweep over the whole range and then a fine one, code 1 a sweep of
+* 2.4 mV around code 0's crossing, and every later code five points around the crossing that
+* the step before it predicts.
 set step_max = 0
 set step_min = 1000
 set range_mv = 1000
@@ -49,10 +52,28 @@ foreach dac ta tb
     alter vx{$dac}4 dc = $&b4
     alter vx{$dac}5 dc = $&b5
     if $code eq 0
-      dc vdifsrc -40m 40m 0.5m
-    else
+      dc vdifsrc -40m 40m 2m
+      let e = v(voutp) - v(vref)
+      let xc = 1000
+      meas dc xc when e=0
+      if xc > 1
+        echo "no crossing within -40 to 40 mV at code 0 of trim $dac"
+        quit
+      end
+      set xcoarse = "$&xc"
+      destroy all
+      let lo = $xcoarse - 0.6m
+      let hi = $xcoarse + 0.6m
+      dc vdifsrc $&lo $&hi 0.2m
+    end
+    if $code eq 1
       let lo = $xprev - 1.2m
       let hi = $xprev + 1.2m
+      dc vdifsrc $&lo $&hi 0.2m
+    end
+    if $code > 1
+      let lo = $xprev + $dprev - 0.4m
+      let hi = $xprev + $dprev + 0.4m
       dc vdifsrc $&lo $&hi 0.2m
     end
     * a sweep whose operating point fails leaves an empty plot; stop at the first one
@@ -63,7 +84,12 @@ foreach dac ta tb
       quit
     end
     let e = v(voutp) - v(vref)
+    let x = 1000
     meas dc x when e=0
+    if x > 1
+      echo "no crossing within the sweep at code $code of trim $dac"
+      quit
+    end
     let xmv = x*1000
     if $code > 0
       let step = abs(xmv - $xprev*1000)
@@ -85,6 +111,10 @@ foreach dac ta tb
     end
     if $code eq 63
       set x63 = "$&xmv"
+    end
+    if $code > 0
+      let d = x - $xprev
+      set dprev = "$&d"
     end
     set xprev = "$&x"
     * every sweep leaves a plot, and 128 of them ran ngspice out of memory under CI's load

@@ -395,6 +395,29 @@ The flow does not check the layout beyond the detailed router's own rules and an
 Its LVS target fails as installed and is not run, and the routed block is not yet part of the
 analog layout. The benches simulate the RTL through d_cosim.
 
+Whole-circuit benches
+---------------------
+
+rect_200m, rect_20m, rect_20m_10m, offset, cal, power and the circuit run of the model bench
+share one rig (benches/include/rig.spice): DC supplies, the reference through 100 Ohm, each
+input through 500 Ohm, 100 fF on each output, and the calibration FSM in d_cosim. They start from
+a DC operating point, assert reset at 2 ns and release it at 0.5 us. done rises 9.23 us into the
+run at every corner, and the input starts at 9.5 us.
+
+The 10 MHz clock drives the calibration logic alone, which runs in Icarus, so the rig gives it
+to the FSM as a digital clock (d_osc). Every FSM output still reaches the level shifters with
+200 ps edges through 50 Ohm. As an analog pulse, each of its four corners a cycle restarted the
+time step where no analog node moved. The offset deck at tt took 9,928 time points with the
+analog clock and 6,384 with the digital one, with the same codes and residuals within 1 uV.
+
+The time step is capped at 2 ns while a 10 MHz sine is applied, because 4 ns moved rho at
+200 mV by 0.7% at tt. The 2 MHz sine of rect_20m and the slow ramps of the offset deck run at
+10 ns (rho at 20 mV moved by 0.004%).
+
+The cal and offset benches run the same deck (benches/offset.sp). cal runs it at the four
+corners for the cycle count and the residuals at nominal matching, and offset over the 20
+mismatch samples.
+
 Ports
 -----
 

@@ -170,6 +170,19 @@ Benches and tools
   ('timestep too small'). A 10 us ramp, a 1 nF decoupling capacitor, a 1e12 Ohm shunt and a
   linear capacitor on VGNA did not help, and neither did gmin or abstol; reltol 1e-4 did, and
   ff_cold then settles in 29.8 us (extracted core).
+- **CI time.** The clean-clone run of 5ce2ea1 took 40 minutes against 30: 31 for the rows of
+  blurt.toml and 8.4 for its planted faults, because the fault on the input switch reran the
+  model bench (a whole-circuit run each) at four corners after the rows. rusage of rect_200m at
+  tt showed 128 of 169 s in device evaluation over 14,918 time points, about 125 a clock cycle
+  during the search: some 60 at the FSM's output edges, 20 more at the clock's own corners where
+  no analog node moved, and the rest at the 2 ns cap. Fixes: reset released at 0.5 us instead of
+  2 us; the clock given to the FSM as a digital clock (design notes); a 10 ns cap for the 2 MHz
+  sine of rect_20m; one deck for cal and offset, so that the nominal residuals come from the
+  cal runs; five points a code in the trim bench where there were thirteen; the model bench's
+  circuit run alongside its block decks; and the fault judged by the model row at ss_hot alone.
+  At tt, rect_200m then took 10,086 time points and read rho 1.011854 (1.011762 before),
+  rect_20m read 1.076229 (1.076270), the cal run gave the same codes and residuals within
+  1 uV, and the trim bench the same step and range within 0.01 uV.
 
 Bias, trim DAC and the small blocks
 -----------------------------------

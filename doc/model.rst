@@ -93,8 +93,9 @@ Model bench
 -----------
 
 The bench then runs the model with rtl/blurt_cal.sv in Icarus (model/rho_bench.sv): reset
-released at 2 us, the model's own calibration, and a 200 mV, 10 MHz sine from 11 us to 13 us.
-The whole circuit runs as benches/rect_200m.sp does, in the same command. Both waveforms go
+released at 500 ns, the model's own calibration, and a 200 mV, 10 MHz sine from 9.5 us to
+11.5 us. The whole circuit runs as benches/rect_200m.sp does, in the same command, alongside the
+block decks, because it needs nothing from them. Both waveforms go
 through scripts/rho_dc.py over the last 10 cycles. The bench prints rho_model, rho_circuit and
 rho_error, and exits non-zero when any simulation or measurement fails. The row
 model_rho_200m_10M holds rho_error to 0.02 at every corner.
@@ -145,6 +146,8 @@ must catch the slip.
 `--only faults -j 2`, caught it in 19 minutes (1157 s): the planted copy at four corners, then the
 clean row. With the fault the whole circuit gives 0.994 (tt), 0.942 (ss_hot), 0.995 (ss_cold)
 and 1.027 (ff_cold), all inside the 0.93 to 1.05 of the rows on rect_200m, and the error reaches
-0.069 at ss_hot against 0.02.
+0.069 at ss_hot against 0.02. The error stays within 0.02 at the other three corners, so the
+fault is judged by the project row model_agreement_ss_hot, the locked row at ss_hot alone, and
+CI reruns one corner of the model bench for it instead of four.
 
 .. include:: model_records.rst

@@ -70,7 +70,7 @@ module rho_bench;
 
     if (!$value$plusargs("amp=%f", amplitude)) amplitude = 0.2;
     if (!$value$plusargs("freq=%f", frequency)) frequency = 10.0e6;
-    if (!$value$plusargs("tsig=%f", t_signal_ns)) t_signal_ns = 11000.0;
+    if (!$value$plusargs("tsig=%f", t_signal_ns)) t_signal_ns = 9500.0;
     if (!$value$plusargs("cycles=%d", cycles)) cycles = 20;
     if (!$value$plusargs("points=%d", points)) points = 500;
     if (!$value$plusargs("out=%s", out_path)) out_path = "model_rho.dat";
@@ -78,9 +78,9 @@ module rho_bench;
     t_stop_ns = t_signal_ns + cycles * period_ns;
 
     // RESET
-    // asserted at 2 ns and released at 2 us, as in the rig
+    // asserted at 2 ns and released at 500 ns, as in the rig
     #2 rst_n = 1'b0;
-    #1998 rst_n = 1'b1;
+    #498 rst_n = 1'b1;
 
     wait (done === 1'b1);
     $display("cal_done_ns = %0.1f", $realtime);

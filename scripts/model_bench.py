@@ -83,17 +83,39 @@ def compose(deck, folder, header, netlist):
     return path
 
 
-def ngspice(deck, folder):
-    """Run a deck in its folder and return its log; any error of the run raises."""
+def start(deck, folder):
+    """Start ngspice on a deck in its folder; finish() waits for it."""
     log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    handle = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    return deck, process, handle
+
+
+def finish(run):
+    """Wait for a run and return its log; any error of the run raises."""
+    deck, process, handle = run
+    code = process.wait()
+    handle.close()
+    log = deck.with_suffix(".log")
     text = log.read_text(errors="replace")
     found = ERROR_LINE.search(text)
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
+    if code != 0 or found:
+        reason = found[0].strip() if found else f"exit code {code}"
         raise BenchError(f"ngspice failed on {deck.name}: {reason}; see {log}")
     return text
+
+
+def stop(run):
+    deck, process, handle = run
+    if process.poll() is None:
+        process.kill()
+        process.wait()
+    handle.close()
+
+
+def ngspice(deck, folder):
+    """Run a deck in its folder and return its log; any error of the run raises."""
+    return finish(start(deck, folder))
 
 
 def echoed(text, names, source):
@@ -292,9 +314,8 @@ def model_rho(params_file, folder, amplitude, freq, cycles=SIGNAL_CYCLES, name="
 
 
 # WHOLE CIRCUIT
-def circuit_rho(folder, header, netlist):
-    deck = compose(CIRCUIT_DECK, folder, header, netlist)
-    text = ngspice(deck, folder)
+def circuit_rho(folder, run):
+    text = finish(run)
     if "bias did not start" in text:
         raise BenchError("the whole circuit's bias did not start")
     if not re.search(r"^cal_us = [0-9.]", text, re.M):
@@ -323,8 +344,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Model of the rectifier against the whole circuit at one corner")
     parser.parse_args(argv)
 
+    circuit = None
     try:
         folder, header, netlist, corner = environment()
+
+        # The whole circuit takes longest and needs nothing from the model, so it runs alongside
+        # the block decks.
+        circuit = start(compose(CIRCUIT_DECK, folder, header, netlist), folder)
 
         # BLOCK DECKS
         block_log = ngspice(compose(BLOCK_DECK, folder, header, netlist), folder)
@@ -335,10 +361,13 @@ def main(argv=None):
 
         # MODEL AND CIRCUIT
         rho_model = model_rho(params_file, folder, 0.2, SIGNAL_FREQ)
-        rho_circuit = circuit_rho(folder, header, netlist)
+        rho_circuit = circuit_rho(folder, circuit)
     except BenchError as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
+    finally:
+        if circuit:
+            stop(circuit)
 
     print(f"rho_model = {rho_model:.6f}")
     print(f"rho_circuit = {rho_circuit:.6f}")

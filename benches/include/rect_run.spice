@@ -3,6 +3,7 @@
 
 .csparam tstop = {tstop}
 .csparam tfrom = {tstop-1u}
+.csparam tmax = {tmax}
 
 .control
 save v(vdd) v(pinp) v(pinn) v(voutp) v(voutn) v(vref) v(done) i(vdd) i(vddd)
@@ -16,8 +17,10 @@ foreach node calh fah fbh ldoffh crsth strbh tah0 tah5 tbh0 tbh5 comph xcomp.oa 
   save v(xafe.{$node})
 end
 
-tran 2n $&tstop
-meas tran idd_reset avg i(vdd) from=1.5u to=1.9u
+* The deck's tmax is 2 ns at 10 MHz, where 4 ns already moved rho by 0.7%, and 10 ns at 2 MHz,
+* where it moved rho by 0.004% and halved the run.
+tran 2n $&tstop 0 $&tmax
+meas tran idd_reset avg i(vdd) from=0.3u to=0.45u
 let bias_ua = 0
 let bias_ua = -idd_reset*1e6
 if bias_ua < 300

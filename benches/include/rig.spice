@@ -4,7 +4,7 @@
 
 .include $ROOT/spice/blurt_afe.spice
 
-.param trel=2u
+.param trel=0.5u
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -16,10 +16,13 @@ rref vrefs vref 100
 cref vref 0 100p
 
 * CLOCK AND RESET
-* the clock stops after 115 cycles, long after the FSM holds its codes, to save run time
-vclk clks 0 pulse(0 1.2 25n 200p 200p 49.8n 100n 115)
-rclk clks clk 50
-cwclk clk 0 20f
+* The 10 MHz clock reaches the calibration logic alone, which runs in Icarus, so it is a digital
+* clock with its first rising edge at 25 ns. As an analog pulse it took a third of each run,
+* because every edge restarts the time step where no analog node moves.
+vclkc clkc 0 0.5
+aclk clkc clk clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[10meg 10meg] duty_cycle=0.5 init_phase=90
++ rise_delay=1p fall_delay=1p)
 * reset is asserted at 2 ns because Icarus ignores a reset that is low from time zero
 vrst rstn 0 pwl(0 {vddd} 2n {vddd} 2.2n 0 {trel} 0 {trel+200p} {vddd})
 
