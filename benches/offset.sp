@@ -3,6 +3,7 @@ BLURT calibration, and the input-referred offset in each steering state before a
 .param famp=0 fsig=1meg tsig=1
 .include $ROOT/benches/include/rig.spice
 .include $ROOT/benches/cosim/blurt_cal.spice
+.include $ROOT/benches/include/clock.spice
 .csparam vdddc = {vddd}
 .csparam trelc = {trel}
 

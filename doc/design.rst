@@ -418,6 +418,12 @@ The cal and offset benches run the same deck (benches/offset.sp). cal runs it at
 corners for the cycle count and the residuals at nominal matching, and offset over the 20
 mismatch samples.
 
+The trim bench finds the input that nulls the output at each of the 64 codes of a DAC, in the
+DAC's own state, with a DC sweep a code (benches/trim.sp). Every sweep starts from an operating
+point of its own, which needs gmin stepping because the bit lines' level shifters latch, so
+scripts/trim_bench.py runs the two DACs in two ngspice runs side by side and reports the
+largest and smallest step and the smaller range of the two.
+
 Ports
 -----
 

@@ -178,7 +178,8 @@ Benches and tools
   no analog node moved, and the rest at the 2 ns cap. Fixes: reset released at 0.5 us instead of
   2 us; the clock given to the FSM as a digital clock (design notes); a 10 ns cap for the 2 MHz
   sine of rect_20m; one deck for cal and offset, so that the nominal residuals come from the
-  cal runs; five points a code in the trim bench where there were thirteen; the model bench's
+  cal runs; five points a code in the trim bench where there were thirteen, and its two DACs
+  swept side by side (scripts/trim_bench.py); the model bench's
   circuit run alongside its block decks; and the fault judged by the model row at ss_hot alone.
   At tt, rect_200m then took 10,086 time points and read rho 1.011854 (1.011762 before),
   rect_20m read 1.076229 (1.076270), the cal run gave the same codes and residuals within

@@ -1,6 +1,7 @@
 * Calibration FSM driving the control lines of the rig through 50 Ohm.
 
 .include $ROOT/benches/cosim/blurt_cal.spice
+.include $ROOT/benches/include/clock.spice
 
 xfsm clk rstn comp ta0_f ta1_f ta2_f ta3_f ta4_f ta5_f tb0_f tb1_f tb2_f tb3_f tb4_f tb5_f
 + cal_f fa_f fb_f ldoff_f crst_f strb_f done blurt_cal_dig

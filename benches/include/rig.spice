@@ -1,4 +1,4 @@
-* Whole-circuit test rig: supplies, reference, clock, reset, input and the analog top.
+* Whole-circuit test rig: supplies, reference, reset, input and the analog top.
 * The deck sets famp (differential peak), fsig and tsig (signal start), and drives the
 * control lines, either from the FSM (fsm.spice) or from its own sources.
 
@@ -15,14 +15,7 @@ vrefs vrefs 0 1.65
 rref vrefs vref 100
 cref vref 0 100p
 
-* CLOCK AND RESET
-* The 10 MHz clock reaches the calibration logic alone, which runs in Icarus, so it is a digital
-* clock with its first rising edge at 25 ns. As an analog pulse it took a third of each run,
-* because every edge restarts the time step where no analog node moves.
-vclkc clkc 0 0.5
-aclk clkc clk clock
-.model clock d_osc(cntl_array=[0 1] freq_array=[10meg 10meg] duty_cycle=0.5 init_phase=90
-+ rise_delay=1p fall_delay=1p)
+* RESET
 * reset is asserted at 2 ns because Icarus ignores a reset that is low from time zero
 vrst rstn 0 pwl(0 {vddd} 2n {vddd} 2.2n 0 {trel} 0 {trel+200p} {vddd})
 

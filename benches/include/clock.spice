@@ -1,0 +1,8 @@
+* Clock of the calibration FSM, for the decks that run it.
+* The 10 MHz clock reaches the calibration logic alone, which runs in Icarus, so it is a digital
+* clock with its first rising edge at 25 ns. As an analog pulse it took a third of each run,
+* because every edge restarts the time step where no analog node moves.
+vclkc clkc 0 0.5
+aclk clkc clk clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[10meg 10meg] duty_cycle=0.5 init_phase=90
++ rise_delay=1p fall_delay=1p)
