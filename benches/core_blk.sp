@@ -108,11 +108,13 @@ alter voff2 dc = 0
 * their own size, current and degeneration.
 set hr_keep = 10
 set hs_keep = 10
+set hg_keep = 10
 foreach vd 0 0.2
   alter vdif dc = $vd
   op
   let hr = $hr_keep
   let hs = $hs_keep
+  let hg = $hg_keep
   foreach dev xgms.xtp xgms.xp1 xgms.xp2 xgms.xop xgms.xon
     let hr = hr + (abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss]) - hr)*((abs(@n.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.{$dev}.nsg13_hv_pmos[vdss])) lt hr)
   end
@@ -128,11 +130,22 @@ foreach vd 0 0.2
   let hs = hs + (hsz - hs)*(hsz lt hs)
   let hs = hs + (hszc - hs)*(hszc lt hs)
   let hs = hs + (htn - hs)*(htn lt hs)
+
+  * every gmS device but the filters' pass devices, which carry no current
+  foreach dev xtd xup xod xtp xp1 xp2 xop xon xkcs
+    let hg = hg + (abs(@n.xgms.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.xgms.{$dev}.nsg13_hv_pmos[vdss]) - hg)*((abs(@n.xgms.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.xgms.{$dev}.nsg13_hv_pmos[vdss])) lt hg)
+  end
+  foreach dev xun xunc xsd xud xf1 xf2 xk1 xk2 xkcd xkcd2
+    let hg = hg + (@n.xgms.{$dev}.nsg13_hv_nmos[vds] - @n.xgms.{$dev}.nsg13_hv_nmos[vdss] - hg)*((@n.xgms.{$dev}.nsg13_hv_nmos[vds] - @n.xgms.{$dev}.nsg13_hv_nmos[vdss]) lt hg)
+  end
   set hr_keep = "$&hr"
   set hs_keep = "$&hs"
+  set hg_keep = "$&hg"
 end
 let hr_m_mv = hr*1000
 print hr_m_mv
+let hr_gms_mv = hg*1000
+print hr_gms_mv
 let hr_sink_mv = hs*1000
 print hr_sink_mv
 

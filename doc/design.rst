@@ -47,7 +47,8 @@ Output sinks    NMOS 400u/5u, 8 um of rppd each                           100 uA
 Steering        NMOS 40u/0.6u, dumps PMOS 20u/0.5u                        19 nA at rest
 Req             diode 10u/4u, follower 6.3u/4u, two PMOS units into M     30 uA
 gmS             PMOS pair 100u/1u, 7 um of rppd each side                 90 uA a device
-gmS folds       NMOS 72u/2u degenerated, cascoded to XP and XN             180 uA each
+gmS folds       NMOS 288u/2u degenerated, cascoded to XP and XN            180 uA each
+gmS outputs     PMOS 576u/2u, 50 um of rppd each                          90 uA each
 Load            RL 3.18 kOhm (rppd) to VREF, CAVG 10 pF (cmim)
 =============== ======================================================= =====================
 
@@ -90,6 +91,17 @@ degenerated with rppd and mirrors a local diode through an RC low-pass.
 * gmS has a chain of its own: the tail diode is fed from VBN, the fold diode from the tail diode
   and the output-source diode from the fold diode, so the current balance at XP is a ratio of
   local devices.
+* Every drop of that chain grows with the bias current, which is largest with fast rppd. At ss,
+  3.0 V and 105 C with fast passives the first sizes left the output diode's sink xud 149 mV
+  below saturation. The tail group now runs at a third of its first current density, the fold
+  and output groups at a quarter and the fold cascodes at half, and the cascode gate sits one
+  wider diode lower. Every gmS device keeps at least 100 mV beyond saturation at the four
+  corners and the five crossings (hr_gms_mv of core_blk, 111 mV at ss_hot_bcs on the extracted
+  core).
+* The wider gmS devices carry more gate capacitance and turn the filters' pass devices further
+  on, and with every pass device at 10 um the noise at ss_hot rose from 29.8 to 30.3 nV/rtHz
+  (noise, schematic). The fold gate's pass device is therefore 20 um long and the tail gate's
+  5 um, which gave 29.7 nV/rtHz. A 20 um pass device on the tail gate gave 30.5 nV/rtHz.
 
 The local references take the tenfold mirrors out of the bias core's path, but not every single
 device. The 4u/2u NMOS unit xlu that feeds LPG and the bias core's own diode xmn1 still set the
@@ -97,15 +109,16 @@ ratio of the LPG-derived currents to the PMOS tail, which takes LPU from VBP. Ap
 threshold offsets one device at a time, the review of the redesign found 2.95 mV sigma at tt
 before calibration, 70% of it from these two devices. That is well inside the trim's 25 mV.
 
-The .noise estimate with the steering held in state A is 29.6 nV/rtHz at ss_hot, including the
-bench's 1 kOhm of source resistance (noise bench). ngspice has no periodic noise analysis, so
+The .noise estimate with the steering held in state A is 29.5 nV/rtHz at ss_hot, including the
+bench's 1 kOhm of source resistance (noise bench, extracted core, with the gmS sizes above). ngspice has no periodic noise analysis, so
 this is an estimate from .noise with the steering held.
 
-The filters' pass devices are 0.5u/10u MOS held on. With 20 um of length they settled in 144 us
+The filters' pass devices are 0.5u/10u MOS held on, apart from the two in gmS described above.
+With 20 um of length they settled in 144 us
 at ss_hot, against the 100 us after which the reset may be released. At 10 um they settle in
 30 us at tt, 84 us at ss_hot, 40 us at ss_cold and 17 us at ff_cold after the supply ramp
 (settle bench, extracted core, CI run of 5ce2ea1), and the noise at ss_hot rose from 29.3 to
-29.6 nV/rtHz.
+29.6 nV/rtHz. With the later gmS sizes ss_hot settles in 82 us (settle, extracted core).
 Whole-circuit benches start from a DC operating point with a DC supply, so the filters start
 settled there.
 
@@ -318,7 +331,9 @@ The sign-off corners pair slow devices with 3.0 V and fast devices with 3.6 V. W
 block's shortest bench once outside CI at the crossings that the specification's ranges also
 allow, with `python3 scripts/crossings.py` (decks written by signoff at tt, corner lines
 swapped, blurt_core extracted). The record below is from that run and from schematic runs of
-core_blk with the same corner lines.
+core_blk with the same corner lines. core_blk was run again at every crossing with the gmS
+sizes of the fast-passive fix (`python3 scripts/crossings.py --bench core_blk`), and the
+ss_hot_bcs row comes from that run.
 
 ============== ======= ===== ===== ======== ===================================================
 Crossing       MOS     Temp  VDD   Passives Result
@@ -326,7 +341,7 @@ Crossing       MOS     Temp  VDD   Passives Result
 ss_cold_bcs    ss      -40 C 3.0 V fast     every block works; idle device 41 nA at the peak
 ff_hot_3v0     ff      105 C 3.0 V fast     sinks 61 mV short of saturation at the 200 mV peak
 ff_hot_3v0_wcs ff      105 C 3.0 V slow     sinks 83 mV short of saturation at the 200 mV peak
-ss_hot_bcs     ss      105 C 3.0 V fast     gmS 8 to 20 mV short of saturation, trim null 2.8 uA
+ss_hot_bcs     ss      105 C 3.0 V fast     gmS 111 mV beyond saturation, trim null 2.8 uA
 ff_cold_wcs    ff      -40 C 3.6 V slow     every block works; Req curvature -1.4%
 ============== ======= ===== ===== ======== ===================================================
 
@@ -340,12 +355,15 @@ ff_cold_wcs    ff      -40 C 3.6 V slow     every block works; Req curvature -1.
   wider or weaker dump-gate follower gives the sinks room there, but lets the idle steering
   device pass 0.9 to 6.5 uA at the cold corners, so it was not kept. This is the same cause as
   the sink_headroom row at ss_hot, and both are listed.
-* At ss with fast passives the gmS reference chain (xud) leaves saturation, as the review of
-  the redesign found, and the trim must carry 2.8 uA. The calibration still has range there,
-  but the case is listed.
-* On the extracted core, the core_blk run at ff_hot_3v0 gave a negative Req and the one at
-  ff_hot_3v0_wcs 6.5 uA of idle current, where the schematic gives 5.0 kOhm and 0.06 uA. We did
-  not find the cause, and the schematic figures are the ones in the table for those two rows.
+* At ss with fast passives the gmS reference chain (xud) left saturation with the first gmS
+  sizes, as the review of the redesign found, and XP rested 18 mV below VREF after the nulls
+  (core_blk, schematic). With the present sizes every gmS device keeps 111 mV there
+  (hr_gms_mv) and XP rests 1 mV below VREF. The trim null of 2.8 uA is the core's own null of M against MREF, which gmS does
+  not enter, and the calibration has range for it.
+* On the extracted core, the first core_blk run at ff_hot_3v0 gave a negative Req and the one
+  at ff_hot_3v0_wcs 6.5 uA of idle current, where the schematic gives 5.0 kOhm and 0.06 uA. In
+  the rerun with the present gmS both agree with the schematic (5.0 and 6.0 kOhm, 0.06 and
+  0.08 nA). We did not find the cause of the first result.
 
 Calibration logic layout
 ------------------------

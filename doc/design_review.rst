@@ -343,10 +343,14 @@ input switch, and it ran no whole calibration transient. It found these faults.
      - At ss with fast passives, 3.0 V, 105 C the gmS reference sink xud was 149 mV out of
        saturation, which left about -5 uA at XP and 18 mV at the output with no input.
      - moderate
-     - Still open and listed (gms_fast_passives). The crossing record in the design notes shows
-       the same case (gmS 8 to 20 mV short of saturation, a trim null of 2.8 uA), and the
-       calibration keeps range there.
-     - The crossing record (scripts/crossings.py, ss_hot_bcs), outside CI.
+     - Fixed. Every gmS group runs at a lower current density (tail a third, folds and outputs
+       a quarter, cascodes half of the first sizes), with a lower cascode gate. Every gmS
+       device keeps at least 111 mV beyond saturation at that crossing and 117 mV at the four
+       corners (core_blk, extracted core), XP rests 1 mV below VREF after the nulls there, and
+       the noise at ss_hot is 29.5 nV/rtHz. The trim null of 2.8 uA at the crossing is the
+       core's own and did not move.
+     - core_blk row gms_headroom at every corner; the crossing record (scripts/crossings.py,
+       ss_hot_bcs), outside CI.
    * - 5
      - Noise at ss_hot grows with the trim codes, from 27.5 nV/rtHz with ideal trims to
        30.35 nV/rtHz at code 63, because the DAC's replica and sources add noise into TRIMZ.

@@ -89,6 +89,18 @@ Core redesign for the corners
   200 mV was 0.91 (rect_200m at ss_hot). Fix: sinks, NMOS tail and their diode at 400u/5u,
   rho 0.979 at ss_hot. The sinks keep 24 mV beyond saturation there, and noise rose from 27.3 to
   29.3 nV/rtHz at ss_hot. Doubling the steering devices gave 20 mV more and was not kept.
+- **gmS out of saturation with fast passives.** Found at the review of the redesign: at ss,
+  3.0 V, 105 C with fast rppd the bias current is largest and every degenerated drop in gmS
+  grows with it. The output diode's sink xud was 149 mV below saturation, the idle fold
+  cascode 25 mV, and XP rested 18 mV below VREF after the nulls (core_blk, schematic). Fix:
+  every gmS group at a lower current density and the cascode gate one wider diode lower, so
+  that every device keeps at least 111 mV there. The wider folds and sources first raised the
+  noise at ss_hot from 29.8 to 30.3 nV/rtHz (noise, schematic), because they pass more of their
+  degeneration's and their gates' noise and the lower fold diode turned its filter's pass
+  device harder on. A 20 um pass device on the fold gate and a 5 um one on the tail gate gave
+  29.7 nV/rtHz (29.5 on the extracted core). Folds at 7.5 times their diode in place of nine,
+  tried for less current, let the pair cut a fold cascode off at the 200 mV peak at the
+  cold corners and were not kept.
 - **VGNA pulled down at the state change.** The offset bench showed state A off by 9 mV at tt
   right after the change from state B. The idle steering gate, switched from VSS onto VGNA,
   shared its charge with a node fed by 0.6 uA and pulled it to 0.38 V for about half a
