@@ -353,8 +353,10 @@ ff_cold_wcs    ff      -40 C 3.6 V slow     every block works; Req curvature -1.
 * At fast and hot with 3.0 V the output sinks leave saturation at the 200 mV peak. The step
   between M and z grows with temperature, and fast devices take M lower still. Lifting z with a
   wider or weaker dump-gate follower gives the sinks room there, but lets the idle steering
-  device pass 0.9 to 6.5 uA at the cold corners, so it was not kept. This is the same cause as
-  the sink_headroom row at ss_hot, and both are listed.
+  device pass 0.9 to 6.5 uA at the cold corners, so it was not kept. A dump gate level that
+  holds the step over temperature meets the four corners but moves with the rppd corner, and
+  it failed five crossings (failure notes, crossing_ff_hot). This is the same cause as the
+  sink_headroom row at ss_hot, and both are listed.
 * At ss with fast passives the gmS reference chain (xud) left saturation with the first gmS
   sizes, as the review of the redesign found, and XP rested 18 mV below VREF after the nulls
   (core_blk, schematic). With the present sizes every gmS device keeps 111 mV there

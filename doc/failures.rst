@@ -301,3 +301,45 @@ sink_headroom (100 mV beyond saturation at every corner), still missed:
    between M and z grows by about 1.6 mV/K, because the dump's gate drop at its rest current
    falls faster with temperature than the follower's. Fixing that needs a level for z with the
    opposite temperature coefficient, which is not yet designed.
+4. A level for z that holds its step to M over temperature (crossing_ff_hot, attempt 4
+   below): 116 to 315 mV at the four corners on the extracted core, but it moves with the
+   rppd corner and fails other crossings, so it was not kept.
+
+crossing_ff_hot (sinks at least 100 mV beyond saturation at the 200 mV peak at ss_hot and at
+ff, 105 C, 3.0 V, with the other core_blk rows held at the four corners), still missed. Every
+change below is in blurt_coreaux, which sets the dump gate VGP, and every figure is from
+core_blk on the schematic core unless the extracted core is named. Before them the sinks kept
+25 mV at ss_hot, -62 mV at ff_hot_3v0 and -83 mV at ff_hot_3v0_wcs, and z rested 0.26 V
+(ss_cold) to 0.52 V (ff_hot_3v0) below M. The dump's gate drop at 19 nA falls from 0.66 V at
+ss_cold to 0.40 V at ss_hot, while the follower's drop at 10 uA moves by 30 mV (operating
+points, no nulls).
+
+1. Follower bias that falls with temperature: the follower's sink takes its gate from MREF in
+   place of VBN (1u/8u). MREF rises with temperature, so its current rose too (1.0 to 1.5 uA),
+   and the smaller current lifted z everywhere. Sinks 138 mV at ss_hot, 51 mV at ff_hot_3v0,
+   12 mV at ff_hot_3v0_wcs, with the idle device at 1.7 uA (ss_cold) and 0.9 uA (ff_cold).
+2. VGP from a PMOS diode near the dumps' density (128u/0.5u, about 0.1 uA, well on its source),
+   below an NMOS follower (4u/8u) and a PMOS follower (64u/2u) from MREF. z then rests at the
+   diode's source, whose level against MREF held within 20 mV over the six corners with
+   followers of 20u/2u (NMOS) and 16u/2u (PMOS), but 0.14 V above MREF. Setting the offset
+   with the narrow NMOS brought the drift back: sinks 169 mV at ss_hot, 78 mV at ff_hot_3v0,
+   69 mV at ff_hot_3v0_wcs, idle 2.5 uA at ss_cold and 1.6 uA at ff_cold.
+3. The same diode with its well on VDD, whose body effect gives the offset with little drift,
+   and two follower pairs (16u/2u PMOS): sinks 116 mV at ss_hot, 94 mV at ff_hot_3v0, -30 mV
+   at ff_hot_3v0_wcs and 98 mV at ff_cold, where 3.6 V deepens the body effect; idle at most
+   8.9 nA.
+4. One follower pair with a narrow PMOS (7u/2u), whose overdrive rises with temperature and
+   takes up the rest of the drift, and the well of the diode on VDD. At the four corners on the
+   extracted core the sinks keep 116 mV (ff_cold) to 315 mV (ss_cold), the idle device passes
+   at most 68 nA (ss_hot), every other core_blk row holds, req_curvature moves from -0.61% to
+   -0.51% at ss_cold and stays at +0.55% at tt, and the noise at ss_hot is 29.4 nV/rtHz.
+   rho_200m_10M is 1.016 at tt and 1.026 at ss_hot (rect_200m), and the 20 mismatch samples
+   at tt end within -0.47 to +0.86 mV (A) and -0.46 to +0.49 mV (B) (offset). But the PMOS
+   overdrive follows the bias current, which the rppd corner sets, and the body effect grows
+   with VDD. At the crossings on the extracted core (scripts/crossings.py) the sinks keep
+   215 mV at ff_hot_3v0 with the idle device at 420 nA, 68 mV at ff_hot_3v0_wcs and 57 mV at
+   ff_cold_wcs, and the idle device passes 2.0 uA at ss_hot_bcs and 173 nA at ss_cold_bcs.
+   A 6 um PMOS gives 120 mV at ff_hot_3v0_wcs but 385 nA of idle current at ss_hot, and 8 um
+   gives 27 mV at ff_hot_3v0_wcs and 91 mV at ff_cold (schematic). Not kept: it trades two
+   failing crossings for five. The level still needs a term that holds against the rppd
+   corner, such as an offset from thresholds alone.
