@@ -97,9 +97,32 @@ ratio of the LPG-derived currents to the PMOS tail, which takes LPU from VBP. Ap
 threshold offsets one device at a time, the review of the redesign found 2.95 mV sigma at tt
 before calibration, 70% of it from these two devices. That is well inside the trim's 25 mV.
 
-The .noise estimate with the steering held in state A is 29.6 nV/rtHz at ss_hot, including the
-bench's 1 kOhm of source resistance (noise bench). ngspice has no periodic noise analysis, so
-this is an estimate from .noise with the steering held.
+The .noise estimate with the steering held in state A is 27.7 nV/rtHz at ss_hot, including the
+bench's 1 kOhm of source resistance (noise bench, extracted core). ngspice has no periodic noise
+analysis, so this is an estimate from .noise with the steering held.
+
+The noise bench also runs the forced trim at code 0 and code 63 in each state, with the idle
+trim at 63, and prints the largest of the four as vn_end_nv (project row noise_1M_end_codes).
+An end code is judged at the DC input that puts the output on its null, because that is where a
+part whose offset needs the code sits. At zero input the 31.5 LSB of code 63 exceed the 4 uA
+pedestal, the steering device turns off and the figure reads about 2000 nV/rtHz, which says
+nothing about a calibrated part.
+
+=============== ============ ============ ==================================
+Case (ss_hot)   Before       After        Input at the null
+=============== ============ ============ ==================================
+mid code        29.58        27.72        +1.4 mV (state A)
+code 0          29.23        27.47        +26.9 mV (A), -26.9 mV (B)
+code 63         31.53        28.41        -23.2 mV (A), +23.2 mV (B)
+=============== ============ ============ ==================================
+
+The figures are in nV/rtHz, state A and state B agree within 0.01 nV/rtHz, and "before" is the
+DAC without the reference filters described under the trim DAC. A .noise breakdown at code 63
+put the growth in the DAC. Its dp diode (xmd1) and the device that feeds it (xmcv) reach TRIM
+through all 63 LSB of bit sources, so their share doubles from the mid code to code 63 (3.0 to
+5.9 and 2.8 to 5.5 nV/rtHz input-referred), and the replica, the divider and the bias rails
+reach it through the net 31.5 LSB. The filters cut the DAC's share at code 63 from 14.3 to
+7.2 nV/rtHz, of which the dp pass device itself gives 3.3. The idle trim moves the figure by less than 0.1 nV/rtHz between codes 32 and 63.
 
 The filters' pass devices are 0.5u/10u MOS held on. With 20 um of length they settled in 144 us
 at ss_hot, against the 100 us after which the reset may be released. At 10 um they settle in
@@ -268,6 +291,15 @@ A few choices are not obvious from the netlist.
   (0.32% against 0.29%).
 * TRIMZ rests at 1.61 to 1.77 V. NMOS steering switches cannot pass that level at 3.0 V, and
   without its cascode the fixed sink ran 0.25 LSB high.
+* The fixed sink and xmcv take db through a 0.5u/20u NMOS pass device, and the bit sources take
+  dp through a 0.5u/5u PMOS pass device, so the gate area of each group forms a low-pass. This
+  keeps the reference's noise out of TRIM at 1 MHz (see References and noise). The PMOS pass
+  device is short because the bit sources' gate leakage drops across it. At 20 um it dropped
+  9 uV and raised the sources' current by 0.016% (trimdac, tt). At 5 um the LSB moves by at
+  most +0.003% against the unfiltered DAC at the four corners (trimdac). The sources stay on,
+  so a code step barely disturbs the filtered gates. The worst mean error over 100 to 600 ns
+  after a step rose from 9e-5 to 5e-4 LSB at tt and is 7e-4 LSB at ss_hot (trimdac_step), and
+  every step settles to 0.1 LSB within 2.2 ns.
 
 The core's own gain falls towards the ends of the trim range, so the end steps are 0.3% (tt)
 to 0.5% (cold corners) larger than the LSB at the centre, and range/31.5 is about 0.1% above it.

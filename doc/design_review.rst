@@ -351,10 +351,13 @@ input switch, and it ran no whole calibration transient. It found these faults.
      - Noise at ss_hot grows with the trim codes, from 27.5 nV/rtHz with ideal trims to
        30.35 nV/rtHz at code 63, because the DAC's replica and sources add noise into TRIMZ.
      - minor
-     - Still open and listed (trim_noise_high_code). The trim DAC was rebuilt since (fault 3),
-       and its noise at the end codes has not been rerun.
-     - noise bench at the mid code (28.7 nV/rtHz at ss_hot with the extracted core); the end
-       codes are not run.
+     - Fixed. Rerun with the rebuilt DAC at the input that nulls each end code, code 63 gave
+       31.53 nV/rtHz at ss_hot and code 0 29.23. The DAC's dp diode and its feed reach TRIM
+       through all 63 LSB of sources. The fixed sink and the bit sources now take their gates
+       through pass-device low-passes, and the worst end code gives 28.41 nV/rtHz (mid code
+       27.72) with the LSB moved by at most 0.003% at the four corners.
+     - noise bench at ss_hot with the extracted core: noise_1M at the mid code and the project
+       row noise_1M_end_codes (worst of code 0 and 63 in both states); trimdac at every corner.
    * - 6
      - The notes said the bias core's single devices no longer set the N/P ratio; xlu in
        the core's references and xmn1 in the bias core still give 1.74 mV sigma each, 70% of

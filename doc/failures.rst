@@ -228,6 +228,14 @@ Bias, trim DAC and the small blocks
   smaller feedback device, and 15 to 24 fF MIM capacitors on the internal nodes. The
   comparator still reaches 88 mV above VDD (oa, ob) and -0.13 V (latch stack) at tt, listed
   as open; its current rose to 8.6 uA at 10 MHz (comp_blk).
+- **Trim DAC noise at the end codes.** At code 63 the noise at ss_hot was 31.5 nV/rtHz
+  against 30. Cause: the dp diode and the device that feeds it set the gate of every bit
+  source, so at code 63 their current noise reaches TRIM at 63/8 of its own size, and the
+  replica, divider and bias rail noise on db reach it through the net 31.5 LSB. Fix: the fixed
+  sink and xmcv take db through a 0.5u/20u NMOS pass device and the sources take dp through a
+  0.5u/5u PMOS pass device, which form low-passes with their gate area. At 20 um the PMOS pass
+  device dropped 9 uV of the sources' gate leakage and raised their current by 0.016%, so it
+  was shortened to 5 um (28.41 against 28.16 nV/rtHz at code 63).
 - **Input switch resistance.** A PMOS four times the NMOS width gave 76 to 88 Ohm falling with
   the input. Fix: 36u NMOS with 120u PMOS, 97 to 99 Ohm.
 
@@ -258,7 +266,10 @@ noise_1M (at most 30 nV/rtHz at ss_hot), now met:
 3. Core redesign with degenerated sources mirroring local diodes through RC filters: 27.3
    nV/rtHz at ss_hot. The wider sinks and the new trim DAC then brought it to 29.3 nV/rtHz
    (noise bench at the mid code, extracted core). At the end codes the review of the redesign
-   found up to 30.35 nV/rtHz with the earlier DAC; that case is listed.
+   found up to 30.35 nV/rtHz with the earlier DAC.
+4. End codes with the rebuilt DAC, each at the input that nulls it: 31.53 nV/rtHz at code 63
+   and 29.23 at code 0 (ss_hot, extracted core). Low-passes on the DAC's reference gates (next
+   section) give 28.41 at code 63 and 27.72 at the mid code (noise bench, ss_hot).
 
 ref_settle (filters settled within 100 us of the supply ramp), now met:
 

@@ -79,8 +79,17 @@ xmlbc db VBNC nlbs VSS sg13_hv_nmos w=2.25u l=1u ng=1 as=0.765p ad=0.765p ps=5.1
 xmr nrs db VSS VSS sg13_hv_nmos w=32u l=20u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u        ; 16 LSB units
 xmrc db VBNC nrs VSS sg13_hv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u        ; unit cascode density
 
+* REFERENCE FILTERS
+* The outputs mirror db and dp through low-passes made of a pass device and the gate area it
+* drives. Unfiltered, the replica, the divider, the bias rails and the dp diode reached TRIM at
+* 1 MHz, and at code 63 the input-referred noise at ss_hot was 31.5 nV/rtHz. The sources never
+* switch off, so the filters see no step when the code changes. xmdpf is kept short because
+* the bit sources' gate leakage drops across it (9 uV at 20 um, +0.016% on the sources).
+xmdbf dbf VDD db VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdpf dpf VSS dp dp sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * PMOS REFERENCE, 8 LSB
-xmcv ncvs db VSS VSS sg13_hv_nmos w=16u l=20u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u          ; 8 LSB units
+xmcv ncvs dbf VSS VSS sg13_hv_nmos w=16u l=20u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u          ; 8 LSB units
 xmcvc dp VBNC ncvs VSS sg13_hv_nmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmd1 nd1s dp VDD VDD sg13_hv_pmos w=16u l=8u ng=16 as=3.34p ad=3.04p ps=24.7u pd=22.1u        ; 16 half-LSB units
 xmd1c dp VBPC nd1s VDD sg13_hv_pmos w=3u l=1u ng=8 as=0.682p ad=0.57p ps=7.39u pd=6.04u ; unit cascode density in 0.375 um fingers
@@ -88,25 +97,25 @@ xmd1c dp VBPC nd1s VDD sg13_hv_pmos w=3u l=1u ng=8 as=0.682p ad=0.57p ps=7.39u p
 * FIXED SINK, 31.5 LSB FROM TRIM
 * TRIM rests at 1.6 to 1.8 V, so the sink sits under a cascode to hold it at the reference's
 * drain level. Without it the sink ran 0.8% above 31.5 LSB.
-xmfx nfx db VSS VSS sg13_hv_nmos w=62u l=20u ng=31 as=12.1p ad=12.1p ps=76.1u pd=76.1u       ; 31 LSB units
-xmfh1 nfx db nfh VSS sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; two units in series, half LSB
-xmfh2 nfh db VSS VSS sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfx nfx dbf VSS VSS sg13_hv_nmos w=62u l=20u ng=31 as=12.1p ad=12.1p ps=76.1u pd=76.1u       ; 31 LSB units
+xmfh1 nfx dbf nfh VSS sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; two units in series, half LSB
+xmfh2 nfh dbf VSS VSS sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmfc TRIM VBNC nfx VSS sg13_hv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; unit cascode density
 
 * STEERED SOURCE ARRAY
 * A bit sends 2^k LSB into TRIM while Tk is high and into VSS while it is low,
 * so the output is (code - 31.5) LSB. The sources never switch off and their
-* cascodes take the swing of the steering node, which leaves dp undisturbed.
+* cascodes take the swing of the steering node, which leaves dpf undisturbed.
 * Steered NMOS sinks would need a dump node near TRIM fed from VDD, which with
 * the fixed source draws up to 94.5 LSB of supply against 63 LSB here.
 * The steering switches are PMOS because TRIM sits too high for an NMOS pass
 * device at 3.0 V. NMOS switches cut the upper codes off at ss_cold.
-xmp0 np0 dp VDD VDD sg13_hv_pmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u          ; half-LSB units
-xmp1 np1 dp VDD VDD sg13_hv_pmos w=4u l=8u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-xmp2 np2 dp VDD VDD sg13_hv_pmos w=8u l=8u ng=8 as=1.82p ad=1.52p ps=13.6u pd=11u
-xmp3 np3 dp VDD VDD sg13_hv_pmos w=16u l=8u ng=16 as=3.34p ad=3.04p ps=24.7u pd=22.1u
-xmp4 np4 dp VDD VDD sg13_hv_pmos w=32u l=8u ng=32 as=6.38p ad=6.08p ps=46.8u pd=44.2u
-xmp5 np5 dp VDD VDD sg13_hv_pmos w=64u l=8u ng=64 as=12.5p ad=12.2p ps=90.9u pd=88.3u
+xmp0 np0 dpf VDD VDD sg13_hv_pmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u          ; half-LSB units
+xmp1 np1 dpf VDD VDD sg13_hv_pmos w=4u l=8u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xmp2 np2 dpf VDD VDD sg13_hv_pmos w=8u l=8u ng=8 as=1.82p ad=1.52p ps=13.6u pd=11u
+xmp3 np3 dpf VDD VDD sg13_hv_pmos w=16u l=8u ng=16 as=3.34p ad=3.04p ps=24.7u pd=22.1u
+xmp4 np4 dpf VDD VDD sg13_hv_pmos w=32u l=8u ng=32 as=6.38p ad=6.08p ps=46.8u pd=44.2u
+xmp5 np5 dpf VDD VDD sg13_hv_pmos w=64u l=8u ng=64 as=12.5p ad=12.2p ps=90.9u pd=88.3u
 xmc0 nc0 VBPC np0 VDD sg13_hv_pmos w=0.375u l=1u ng=1 as=0.128p ad=0.128p ps=1.43u pd=1.43u ; as xmd1c
 xmc1 nc1 VBPC np1 VDD sg13_hv_pmos w=0.75u l=1u ng=2 as=0.255p ad=0.143p ps=2.86u pd=1.51u
 xmc2 nc2 VBPC np2 VDD sg13_hv_pmos w=1.5u l=1u ng=4 as=0.398p ad=0.285p ps=4.37u pd=3.02u
@@ -152,5 +161,7 @@ cw_nnb nnb VSS 3f
 cw_dpa dpa VSS 3f
 cw_db db VSS 20f
 cw_dp dp VSS 20f
+cw_dpf dpf VSS 20f
+cw_dbf dbf VSS 10f
 cw_trim TRIM VSS 20f
 .ends blurt_trimdac
