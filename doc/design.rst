@@ -121,16 +121,16 @@ DAC without the reference filters described under the trim DAC. A .noise breakdo
 put the growth in the DAC. Its dp diode (xmd1) and the device that feeds it (xmcv) reach TRIM
 through all 63 LSB of bit sources, so their share doubles from the mid code to code 63 (3.0 to
 5.9 and 2.8 to 5.5 nV/rtHz input-referred), and the replica, the divider and the bias rails
-reach it through the net 31.5 LSB. The filters cut the DAC's share at code 63 from 14.3 to
-7.2 nV/rtHz, of which the dp pass device itself gives 3.3. The idle trim moves the figure by less than 0.1 nV/rtHz between codes 32 and 63.
+reach it through the net 31.5 LSB. The filters cut the DAC's share at code 63 from 14.3 to 7.2
+nV/rtHz, of which the dp pass device itself gives 3.3. The idle trim moves the figure by less
+than 0.1 nV/rtHz between codes 32 and 63.
 
-The filters' pass devices are 0.5u/10u MOS held on. With 20 um of length they settled in 144 us
-at ss_hot, against the 100 us after which the reset may be released. At 10 um they settle in
-30 us at tt, 84 us at ss_hot, 40 us at ss_cold and 17 us at ff_cold after the supply ramp
-(settle bench, extracted core, CI run of 5ce2ea1), and the noise at ss_hot rose from 29.3 to
-29.6 nV/rtHz.
-Whole-circuit benches start from a DC operating point with a DC supply, so the filters start
-settled there.
+The pass devices of the core's reference filters are 0.5u/10u MOS held on. With 20 um of length
+they settled in 144 us at ss_hot, against the 100 us after which the reset may be released. At
+10 um they settle in 30 us at tt, 84 us at ss_hot, 40 us at ss_cold and 17 us at ff_cold after
+the supply ramp (settle bench, extracted core, CI run of 5ce2ea1), and the noise at ss_hot rose
+from 29.3 to 29.6 nV/rtHz. Whole-circuit benches start from a DC operating point with a DC
+supply, so the filters start settled there.
 
 Calibration
 -----------
@@ -327,21 +327,65 @@ The divider draws a further 3.2 uA from VREF at tt. The block bench takes gmF fr
 itself in state A, as the trim current needed for the null at -1 mV and +1 mV of input, and
 holds TRIM at the TRIMZ level of that null.
 
-The four corners of the limits are not the worst case. At ff, 105 C and 3.0 V, checked once
-outside CI with `--corner ff_cold --at temp=105 --at vdd=3.0` with Ra at 61.01 um and the
-schematic core, the LSB is 0.7989 mV (trimdac) and the largest step 0.8019 mV with a range of
-25.16 mV (trim), so the step is missed by 0.24%. It was not rerun with the shorter Ra.
-No length of Ra meets that corner and ss_cold together. There the replica compresses least,
-the NMOS replica tail's cascode is below saturation (0.15 V against 0.30 V), and the core's
-measured gmF falls 0.1% further below its pairs' gm. At ss, -40 C and 3.6 V the LSB is 0.7940 mV
-(trimdac).
+The four corners of the limits are not the worst case. At ff, 105 C and 3.0 V the replica
+compresses least, the NMOS replica tail's cascode is below saturation (0.15 V against 0.30 V),
+and the core's measured gmF falls 0.1% further below its pairs' gm, so the step is largest
+there. With Ra at 61.01 um and the schematic core the step read 0.8019 mV. With Ra at 60.945 um,
+the reference filters and the extracted core, the trim bench run once outside CI
+(`signoff sim signoff/blurt.toml trim --corner ff_cold --at temp=105 --at vdd=3.0`) gives a
+largest step of 0.79931 mV, a smallest step of 0.79768 mV and a range of 25.141 mV, so both rows
+hold there with 0.09% on the step. At ss, -40 C and 3.6 V the LSB is 0.7940 mV (trimdac).
 
-The window holds at nominal matching only. Over the 20 fixed-seed mismatch samples at tt
-(`signoff sim signoff/blurt.toml trimdac --corner tt --samples 20`) the LSB at the centre has a
-mean of 0.791 mV and a sigma of 0.032 mV (4.0%), from 0.732 to 0.853 mV, and one sample falls
-within 0.794 to 0.800 mV. The DAC's current per LSB spreads by 4.5% and the core's gmF by 1.8%.
-The largest step within a sample reaches 0.900 mV, 6% above that sample's LSB, from the
-mismatch of the bit sources.
+Trim window under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two trim rows leave a narrow window for the LSB. The range needs 31.5 LSB of at least
+25 mV, so the LSB must be at least 0.7937 mV, and no step may exceed 0.8 mV. The window is 0.8%
+wide, and the end steps already run 0.3% to 0.5% above the LSB at the centre. The corners use up
+the rest at nominal matching (0.015% left on the step at ff_cold, 0.02% on the range at
+ss_cold). Even with the LSB centred in the full window at a single corner, 20 samples would
+all stay inside it only with a sigma of about 0.2% (two sigma), or 0.13% for three sigma.
+
+Over the 20 fixed-seed mismatch samples at tt
+(`signoff sim signoff/blurt.toml trimdac --corner tt --samples 20`, with the reference filters)
+the LSB at the centre has a mean of 0.806 mV and a sigma of 0.027 mV (3.3%), from 0.750 to
+0.857 mV. Three samples have their LSB within the window and none of them keeps every step
+within 0.8 mV. The DAC's current per LSB spreads by 3.7% and the core's gmF by 1.8%. The largest
+step within a sample reaches 0.943 mV, up to 14% above that sample's LSB, from the mismatch of
+the bit sources, and the smallest range is 23.44 mV. The DAC before the filters drew other
+samples (its netlist had fewer devices) and gave a sigma of 4.0%.
+
+The kit's mismatch model gives each sg13_hv device a threshold sigma of 7 mV·um (NMOS) or
+4.5 mV·um (PMOS) over the square root of its gate area. We took the LSB's sensitivity to each
+matched pair from trimdac runs at tt with a 1 mV source in series with one gate.
+
+=============================== ============= =========== ============= ==========
+Pair                            Gate area     Sigma of    Sensitivity   LSB sigma
+                                per device    the pair
+=============================== ============= =========== ============= ==========
+NMOS replica pair xmna, xmnb    12.8 um2      2.77 mV     1.09 %/mV     3.0%
+PMOS replica pair xmpa, xmpb    16 um2        1.59 mV     0.87 %/mV     1.4%
+8:5 mirror xmdn, xmdh           128, 80 um2   0.64 mV     0.86 %/mV     0.55%
+PMOS-half load xmla, xmlb       960 um2       0.32 mV     1.00 %/mV     0.32%
+xmcv against xmr                320, 640 um2  0.48 mV     0.73 %/mV     0.35%
+=============================== ============= =========== ============= ==========
+
+The table sums to 3.4% against the 3.7% that the samples give for the DAC's current per LSB, and
+95% of its variance comes from the two replica pairs, whose offset adds to the 51 mV drive. To
+bring the DAC's share to 0.15%, the pairs would need about 500 times their gate area, which at
+the core's finger length and current density is about 500 times their current. A larger drive
+would need proportionally less, but at 51 mV the replica already compresses by half a percent.
+The core's own gmF spreads by 1.8%, and no change to the DAC reaches it, so no DAC that fits the
+4 mW budget keeps both rows over mismatch. A replica of four times the area at the same density
+would add about 100 uA a DAC, which takes power_tt past 4 mW, and would still leave about 2.5%
+in all, so we did not try it.
+
+What the trim must do under mismatch is null the offset, and that is judged by the offset rows
+over the 20 mismatch samples of the offset bench. In the CI run of 5ce2ea1 the residuals are
+-0.51 to +0.43 mV (state A) and -0.67 to +0.36 mV (state B) against 1.5 mV, with 4.28 and 3.44
+mV sigma before calibration. The rounding leaves at most half of the largest step, 0.47 mV in
+the worst sample above, and the smallest range, 23.44 mV, is 5.5 sigma of the offset before
+calibration.
 
 Crossing corners
 ----------------
