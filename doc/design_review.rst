@@ -335,9 +335,11 @@ input switch, and it ran no whole calibration transient. It found these faults.
      - Fixed. A replica of both new pairs at the core's finger lengths and current densities
        (NMOS at 1/5, PMOS at 1/8 with an 8:5 mirror), PMOS steering switches, a cascoded fixed
        sink and Ra re-centred. Step 0.797 to 0.799 mV and range 25.03 to 25.09 mV at the four
-       corners (trim, schematic core, Ra 61.01 um; L6 above gives the extracted core). The step is 0.802 mV at ff, 105 C, 3.0 V, outside the corners of the
-       limits, and the LSB spreads by 4.0% sigma under mismatch (trimdac, 20 samples at tt), so
-       step and range hold at nominal matching only; both are recorded in the design notes.
+       corners (trim, schematic core, Ra 61.01 um; L6 above gives the extracted core). At ff,
+       105 C, 3.0 V, outside the corners of the limits, the step read 0.802 mV with that Ra and
+       reads 0.7993 mV with Ra at 60.945 um (trim, extracted core). The LSB spreads by 3.3%
+       sigma under mismatch (trimdac, 20 samples at tt), so step and range hold at nominal
+       matching only. The design notes give the Pelgrom budget, led by the replica pairs.
      - trim (trim_step, trim_range) at every corner; trimdac.
    * - 4
      - At ss with fast passives, 3.0 V, 105 C the gmS reference sink xud was 149 mV out of
