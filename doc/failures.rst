@@ -300,3 +300,39 @@ sink_headroom (100 mV beyond saturation at every corner), still missed:
    between M and z grows by about 1.6 mV/K, because the dump's gate drop at its rest current
    falls faster with temperature than the follower's. Fixing that needs a level for z with the
    opposite temperature coefficient, which is not yet designed.
+
+rho_20m_10M_stretch (at least 0.95 at 20 mV and 10 MHz, a stretch row that gates nothing),
+still missed. On the schematic core the row reads 0.787 at tt and 0.642 at ss_hot (rect_20m_10m
+with probes on the steering and dump devices, schematic). Over the last ten cycles z swings by
+422 mV (tt) and 489 mV (ss_hot), and for 28% of the period neither the steering nor the dump
+device of an output carries a tenth of its peak. M falls on average by 11.7 mV (tt) and 12.0 mV
+(ss_hot) against 21.8 mV for G1 times the rectified mean, so the crossing loses about 45% of the
+signal charge at both corners. tt reads higher only because of the offset current at XP at zero
+input (2.2 mV at the output at tt, 0.24 mV at ss_hot, model records). The swing is the sum of
+the two devices' subthreshold gate drops from rest to the peak current, and after the nulls the
+rest current is 0.7 to 3.1 nA (steer_rest_current, CI run of 5ce2ea1) rather than the replica's
+19 nA, because the residual current at z goes to the dump and the steering device's current
+falls as the product of the two stays fixed.
+
+1. Four replica feeds in blurt_coreaux (304 nA into the steering replica, a rest current
+   product 16 times larger): 0.922 at tt and 0.848 at ss_hot. z swings by 336 mV (tt) and
+   385 mV (ss_hot), M falls on average by 14.3 and 16.0 mV, and M rests 0.24 to 0.27 mV below
+   MREF. core_blk (schematic) then misses two rows: the idle steering device passes 1148 nA at
+   the 200 mV peak at ss_cold (56 nA as built, limit 100), and the rest current is 102 nA at
+   ss_hot (11 nA as built, limit 100). The sinks gain headroom at ss_hot (137 mV against 25),
+   because z rests higher.
+2. Steering devices and their replica at half width (20u and 80u, xgar 2.5u), rest current as
+   built: 0.830 at tt and 0.656 at ss_hot. The smaller gate and source capacitance at z gains
+   little, because the sinks' drains and the cascodes set most of it.
+3. Sixteen replica feeds (1.2 uA into the replica): 1.067 at tt and 1.062 at ss_hot, with z
+   swinging by 247 and 274 mV. This is not a fix. After the calibration each steering device
+   rests at 86 nA (tt) and 351 nA (ss_hot), M rests 1.2 and 4.3 mV below MREF, and that floor
+   raises the output at every amplitude. The rest current at ss_hot is past the 100 nA of
+   steer_rest_current.
+
+The rest current trades the crossing charge against the floor at rest, and of the three only
+four feeds keeps the floor near a quarter of a millivolt. In the first 150 ns after the
+calibration ends, the dumps carry about 520 nA each at tt and 110 nA at ss_hot with the design
+as built, so the free state rests well to the dump side of the balance that the replica sets.
+The remaining loss needs less capacitance at z, which changes the drawn core, or a free-state
+rest level that the nulls leave balanced, which is not yet designed, so the row stays open.
