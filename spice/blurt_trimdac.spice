@@ -80,11 +80,9 @@ xmr nrs db VSS VSS sg13_hv_nmos w=32u l=20u ng=16 as=6.68p ad=6.08p ps=42.7u pd=
 xmrc db VBNC nrs VSS sg13_hv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u        ; unit cascode density
 
 * REFERENCE FILTERS
-* The outputs mirror db and dp through low-passes made of a pass device and the gate area it
-* drives. Unfiltered, the replica, the divider, the bias rails and the dp diode reached TRIM at
-* 1 MHz, and at code 63 the input-referred noise at ss_hot was 31.5 nV/rtHz. The sources never
-* switch off, so the filters see no step when the code changes. xmdpf is kept short because
-* the bit sources' gate leakage drops across it (9 uV at 20 um, +0.016% on the sources).
+* The outputs take db and dp through pass devices, which form low-passes with their gate area.
+* Unfiltered, the reference's noise reached TRIM at 1 MHz and code 63 read 31.5 nV/rtHz at
+* ss_hot. xmdpf is short because the bit sources' gate leakage drops across it (9 uV at 20 um).
 xmdbf dbf VDD db VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmdpf dpf VSS dp dp sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
