@@ -294,12 +294,14 @@ A few choices are not obvious from the netlist.
 * The fixed sink and xmcv take db through a 0.5u/20u NMOS pass device, and the bit sources take
   dp through a 0.5u/5u PMOS pass device, so the gate area of each group forms a low-pass. This
   keeps the reference's noise out of TRIM at 1 MHz (see References and noise). The PMOS pass
-  device is short because the bit sources' gate leakage drops across it. At 20 um it dropped
-  9 uV and raised the sources' current by 0.016% (trimdac, tt). At 5 um the LSB moves by at
-  most +0.003% against the unfiltered DAC at the four corners (trimdac). The sources stay on,
-  so a code step barely disturbs the filtered gates. The worst mean error over 100 to 600 ns
-  after a step rose from 9e-5 to 5e-4 LSB at tt and is 7e-4 LSB at ss_hot (trimdac_step), and
-  every step settles to 0.1 LSB within 2.2 ns.
+  device is short because the bit sources' gate leakage drops across it. At 20 um it dropped 9
+  uV and raised the sources' current by 0.016% (trimdac, tt). At 5 um the LSB moves by at most
+  +0.003% against the unfiltered DAC at the four corners (trimdac). On the extracted core the
+  trim bench then gives a largest step of 0.79994 mV at ff_cold (0.79988 mV before) and a range
+  of 25.008 mV at ss_cold (25.006 mV before), so the margins stay at 0.008% and 0.03%. The
+  sources stay on, so a code step barely disturbs the filtered gates. The worst mean error over
+  100 to 600 ns after a step rose from 9e-5 to 5e-4 LSB at tt and is 7e-4 LSB at ss_hot
+  (trimdac_step), and every step settles to 0.1 LSB within 2.2 ns.
 
 The core's own gain falls towards the ends of the trim range, so the end steps are 0.3% (tt)
 to 0.5% (cold corners) larger than the LSB at the centre, and range/31.5 is about 0.1% above it.
@@ -342,7 +344,7 @@ Trim window under mismatch
 The two trim rows leave a narrow window for the LSB. The range needs 31.5 LSB of at least
 25 mV, so the LSB must be at least 0.7937 mV, and no step may exceed 0.8 mV. The window is 0.8%
 wide, and the end steps already run 0.3% to 0.5% above the LSB at the centre. The corners use up
-the rest at nominal matching (0.015% left on the step at ff_cold, 0.02% on the range at
+the rest at nominal matching (0.008% left on the step at ff_cold, 0.03% on the range at
 ss_cold). Even with the LSB centred in the full window at a single corner, 20 samples would
 all stay inside it only with a sigma of about 0.2% (two sigma), or 0.13% for three sigma.
 
