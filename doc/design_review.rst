@@ -335,9 +335,11 @@ input switch, and it ran no whole calibration transient. It found these faults.
      - Fixed. A replica of both new pairs at the core's finger lengths and current densities
        (NMOS at 1/5, PMOS at 1/8 with an 8:5 mirror), PMOS steering switches, a cascoded fixed
        sink and Ra re-centred. Step 0.797 to 0.799 mV and range 25.03 to 25.09 mV at the four
-       corners (trim, schematic core, Ra 61.01 um; L6 above gives the extracted core). The step is 0.802 mV at ff, 105 C, 3.0 V, outside the corners of the
-       limits, and the LSB spreads by 4.0% sigma under mismatch (trimdac, 20 samples at tt), so
-       step and range hold at nominal matching only; both are recorded in the design notes.
+       corners (trim, schematic core, Ra 61.01 um; L6 above gives the extracted core). At ff,
+       105 C, 3.0 V, outside the corners of the limits, the step read 0.802 mV with that Ra and
+       reads 0.7993 mV with Ra at 60.945 um (trim, extracted core). The LSB spreads by 3.3%
+       sigma under mismatch (trimdac, 20 samples at tt), so step and range hold at nominal
+       matching only. The design notes give the Pelgrom budget, led by the replica pairs.
      - trim (trim_step, trim_range) at every corner; trimdac.
    * - 4
      - At ss with fast passives, 3.0 V, 105 C the gmS reference sink xud was 149 mV out of
@@ -355,10 +357,13 @@ input switch, and it ran no whole calibration transient. It found these faults.
      - Noise at ss_hot grows with the trim codes, from 27.5 nV/rtHz with ideal trims to
        30.35 nV/rtHz at code 63, because the DAC's replica and sources add noise into TRIMZ.
      - minor
-     - Still open and listed (trim_noise_high_code). The trim DAC was rebuilt since (fault 3),
-       and its noise at the end codes has not been rerun.
-     - noise bench at the mid code (28.7 nV/rtHz at ss_hot with the extracted core); the end
-       codes are not run.
+     - Fixed. Rerun with the rebuilt DAC at the input that nulls each end code, code 63 gave
+       31.53 nV/rtHz at ss_hot and code 0 29.23. The DAC's dp diode and its feed reach TRIM
+       through all 63 LSB of sources. The fixed sink and the bit sources now take their gates
+       through pass-device low-passes, and the worst end code gives 28.41 nV/rtHz (mid code
+       27.72) with the LSB moved by at most 0.003% at the four corners.
+     - noise bench at ss_hot with the extracted core: noise_1M at the mid code and the project
+       row noise_1M_end_codes (worst of code 0 and 63 in both states); trimdac at every corner.
    * - 6
      - The notes said the bias core's single devices no longer set the N/P ratio; xlu in
        the core's references and xmn1 in the bias core still give 1.74 mV sigma each, 70% of

@@ -254,6 +254,14 @@ Bias, trim DAC and the small blocks
   smaller feedback device, and 15 to 24 fF MIM capacitors on the internal nodes. The
   comparator still reaches 88 mV above VDD (oa, ob) and -0.13 V (latch stack) at tt, listed
   as open; its current rose to 8.6 uA at 10 MHz (comp_blk).
+- **Trim DAC noise at the end codes.** At code 63 the noise at ss_hot was 31.5 nV/rtHz
+  against 30. Cause: the dp diode and the device that feeds it set the gate of every bit
+  source, so at code 63 their current noise reaches TRIM at 63/8 of its own size, and the
+  replica, divider and bias rail noise on db reach it through the net 31.5 LSB. Fix: the fixed
+  sink and xmcv take db through a 0.5u/20u NMOS pass device and the sources take dp through a
+  0.5u/5u PMOS pass device, which form low-passes with their gate area. At 20 um the PMOS pass
+  device dropped 9 uV of the sources' gate leakage and raised their current by 0.016%, so it
+  was shortened to 5 um (28.41 against 28.16 nV/rtHz at code 63).
 - **Input switch resistance.** A PMOS four times the NMOS width gave 76 to 88 Ohm falling with
   the input. Fix: 36u NMOS with 120u PMOS, 97 to 99 Ohm.
 
@@ -284,7 +292,10 @@ noise_1M (at most 30 nV/rtHz at ss_hot), now met:
 3. Core redesign with degenerated sources mirroring local diodes through RC filters: 27.3
    nV/rtHz at ss_hot. The wider sinks and the new trim DAC then brought it to 29.3 nV/rtHz
    (noise bench at the mid code, extracted core). At the end codes the review of the redesign
-   found up to 30.35 nV/rtHz with the earlier DAC; that case is listed.
+   found up to 30.35 nV/rtHz with the earlier DAC.
+4. End codes with the rebuilt DAC, each at the input that nulls it: 31.53 nV/rtHz at code 63
+   and 29.23 at code 0 (ss_hot, extracted core). Low-passes on the DAC's reference gates (next
+   section) give 28.41 at code 63 and 27.72 at the mid code (noise bench, ss_hot).
 
 ref_settle (filters settled within 100 us of the supply ramp), now met:
 
@@ -357,3 +368,39 @@ points, no nulls).
    gives 27 mV at ff_hot_3v0_wcs and 91 mV at ff_cold (schematic). Not kept: it trades two
    failing crossings for five. The level still needs a term that holds against the rppd
    corner, such as an offset from thresholds alone.
+
+rho_20m_10M_stretch (at least 0.95 at 20 mV and 10 MHz, a stretch row that gates nothing),
+still missed. On the schematic core the row reads 0.787 at tt and 0.642 at ss_hot (rect_20m_10m
+with probes on the steering and dump devices, schematic). Over the last ten cycles z swings by
+422 mV (tt) and 489 mV (ss_hot), and for 28% of the period neither the steering nor the dump
+device of an output carries a tenth of its peak. M falls on average by 11.7 mV (tt) and 12.0 mV
+(ss_hot) against 21.8 mV for G1 times the rectified mean, so the crossing loses about 45% of the
+signal charge at both corners. tt reads higher only because of the offset current at XP at zero
+input (2.2 mV at the output at tt, 0.24 mV at ss_hot, model records). The swing is the sum of
+the two devices' subthreshold gate drops from rest to the peak current, and after the nulls the
+rest current is 0.7 to 3.1 nA (steer_rest_current, CI run of 5ce2ea1) rather than the replica's
+19 nA, because the residual current at z goes to the dump and the steering device's current
+falls as the product of the two stays fixed.
+
+1. Four replica feeds in blurt_coreaux (304 nA into the steering replica, a rest current
+   product 16 times larger): 0.922 at tt and 0.848 at ss_hot. z swings by 336 mV (tt) and
+   385 mV (ss_hot), M falls on average by 14.3 and 16.0 mV, and M rests 0.24 to 0.27 mV below
+   MREF. core_blk (schematic) then misses two rows: the idle steering device passes 1148 nA at
+   the 200 mV peak at ss_cold (56 nA as built, limit 100), and the rest current is 102 nA at
+   ss_hot (11 nA as built, limit 100). The sinks gain headroom at ss_hot (137 mV against 25),
+   because z rests higher.
+2. Steering devices and their replica at half width (20u and 80u, xgar 2.5u), rest current as
+   built: 0.830 at tt and 0.656 at ss_hot. The smaller gate and source capacitance at z gains
+   little, because the sinks' drains and the cascodes set most of it.
+3. Sixteen replica feeds (1.2 uA into the replica): 1.067 at tt and 1.062 at ss_hot, with z
+   swinging by 247 and 274 mV. This is not a fix. After the calibration each steering device
+   rests at 86 nA (tt) and 351 nA (ss_hot), M rests 1.2 and 4.3 mV below MREF, and that floor
+   raises the output at every amplitude. The rest current at ss_hot is past the 100 nA of
+   steer_rest_current.
+
+The rest current trades the crossing charge against the floor at rest, and of the three only
+four feeds keeps the floor near a quarter of a millivolt. In the first 150 ns after the
+calibration ends, the dumps carry about 520 nA each at tt and 110 nA at ss_hot with the design
+as built, so the free state rests well to the dump side of the balance that the replica sets.
+The remaining loss needs less capacitance at z, which changes the drawn core, or a free-state
+rest level that the nulls leave balanced, which is not yet designed, so the row stays open.
