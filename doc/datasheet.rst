@@ -9,9 +9,9 @@ for each half-wave, with the input shorted, and then releases the rectifier.
 
 The rectifier is an MVDTA circuit. An Arbel-Goldminz transconductor gmF steers its two outputs
 through common-gate NMOS devices into a MOS resistor Req, so that the node M falls by G1·abs(vin)
-with G1 = gmF·Req, a device ratio. A second stage gmS turns the rectified voltage into the
-output currents XP and XN on RL (rppd) and CAVG (cmim), with G2 = gmS·RL. A constant-gm bias
-with rppd makes gmS track RL, so G1·G2 holds over process and temperature.
+with G1 = gmF·Req. A second stage gmS turns the rectified voltage into the output currents XP
+and XN on RL (rppd) and CAVG (cmim), with G2 = gmS·RL. A constant-gm bias with rppd makes gmS
+track RL, so G1·G2 holds over process and temperature.
 
 The gmF core with its steering devices and Req is drawn (blurt_core, 132.0 um by 136.8 um) and
 every figure with "extracted core" below simulates its extracted capacitance. Every other

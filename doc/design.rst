@@ -20,8 +20,9 @@ The first whole circuit rested M at 1.47 to 1.82 V, with Req running at about te
 unit's current density. That was too high for gmS at 3.0 V and 105 C, and G1 moved by 11% over
 the corners. The core was therefore rebuilt around a lower M.
 
-* Req runs near the input pairs' current density, so M rests at 1.04 to 1.18 V over the corners
-  and G1 = gmF·Req follows the constant-gm bias.
+* Req's diode runs at about four times the NMOS pair's current density (12 uA per square
+  against 3.1), which rests M at 1.04 to 1.18 V over the corners. G1 = gmF·Req is therefore
+  not a device ratio, but it holds within 1.6% over the corners (see the gain below).
 * z must rest well below M, so that the idle steering device stays off when M falls by 0.3 V
   at the 200 mV peak. z rests 0.26 V (ss_cold) to 0.50 V (ss_hot) below M, at 0.67 to 0.84 V,
   which leaves no room for a cascoded NMOS sink under it. The step between M and z grows with
@@ -71,6 +72,24 @@ Req is a diode xr2 from M to VSS in parallel with a follower xr1 whose gate vc i
 at xr1's own current density, stacked on MREF. The follower cancels the square law of the diode
 over the 0.3 V swing of M. The MREF replica is a full-scale copy, fed by one PMOS unit directly
 and one through the follower-gate diode, so M and MREF both see PMOS units alone.
+
+Gain over the corners
+---------------------
+
+core_blk on the schematic gives G1 of 1.706 (tt) to 1.734 (ss_cold) and G2 of 0.652 (ss_hot)
+to 0.675 (ss_cold), so G1·G2 runs from 1.117 to 1.171 and most of its spread is G2's.
+
+We tried Req's devices at the pairs' gm/I three times (failure notes, g1_device_ratio). Each
+version needs rppd under its devices to keep M at its level, and each spread G1 further, by 2.5
+to 2.9%, lowest at ss_hot like G2. An NMOS Req alone cannot make G1 a device ratio, because gmF
+also holds the PMOS pair, and 1 + gm_p/gm_n of the pairs moves by about 3% over the corners. The
+present Req is kept.
+
+Both input pairs compress at large input, so the chord gain at 200 mV is 0.884 (ss_cold) to
+0.957 (ss_hot) of the small-signal G1. At a given pair current, less compression costs gmF, and
+the noise at ss_hot is referred to the input through gmF. Degenerated pairs and a narrower NMOS
+pair brought the chord gain to 0.90 to 0.99 but the noise to 32.9 to 40.6 nV/rtHz (failure
+notes, amplitude_gain), so the pairs are unchanged and the rho rows include the compression.
 
 References and noise
 --------------------

@@ -223,7 +223,10 @@ schematic or another run.
      - Partly fixed, still open. G1·G2 now spans 1.12 to 1.17 over the corners on the extracted
        core, and rho at 200 mV 1.003 to 1.013. xr2 still runs at about four times the NMOS pair's current
        density; a trial at the pairs' density put M at 0.84 V and broke the headroom of the
-       steering (recorded in the failure notes). Listed in the pending file (g1_device_ratio).
+       steering (recorded in the failure notes). Three later attempts at the pairs' gm/I, with
+       rppd under Req to hold M, spread G1 by 2.5 to 2.9% over the corners against 1.6% now,
+       because gmF also holds the PMOS pair, and G2 (0.652 to 0.675) carries most of the spread
+       of G1·G2 (schematic, failure notes). Listed in the pending file (g1_device_ratio).
      - core_blk row g1g2_band at every corner (1.03 to 1.28, the widest band in which
        rho_200m_10M can hold with the compression of 0.82 to 0.90 seen over the corners).
    * - L3
@@ -275,8 +278,10 @@ schematic or another run.
      - The chord gain depends on amplitude (1.010 at 20 mV to 0.740 at 350 mV at tt), because
        both input pairs compress.
      - moderate
-     - Still open and listed (amplitude_gain). Degenerated pairs would change the drawn core;
-       the compression is measured over the corners through g1_ratio_200m and the G1·G2 band.
+     - Still open and listed (amplitude_gain). Three attempts on the schematic core, pairs
+       degenerated at gm·Rs of 0.5 and 0.2 and a narrower NMOS pair, brought g1_ratio_200m to
+       0.90 to 0.99 but the noise at ss_hot to 32.9 to 40.6 nV/rtHz against 30 (failure notes).
+       The compression is measured over the corners through g1_ratio_200m and the G1·G2 band.
      - model records of rho against amplitude (part of the model, next issue).
    * - L9
      - The offset bench drove its forced-state lines at a fixed 1.2 V, and the three rect

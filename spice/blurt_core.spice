@@ -48,7 +48,8 @@ xrp VSS VGP r r sg13_hv_pmos w=80u l=0.5u ng=8 as=17p ad=13.6p ps=103u pd=82.7u
 
 * REQ
 * Diode xr2 and follower xr1 cancel each other's square law, so Req holds over the 0.3 V swing
-* of M. Both run near the input pairs' current density, so G1 = gmF*Req tracks over the corners.
+* of M. xr2 runs at four times the NMOS pair's current density to hold M up. At the pairs' own
+* density, with rppd to hold M, G1 spread further over the corners.
 xip M LPG ips VDD sg13_hv_pmos w=32u l=2u ng=2 as=10.9p ad=5.44p ps=65.4u pd=32.7u     ; 2 units
 xips VDD ips VSS rppd w=2u l=190u b=0
 xr2 M M VSS VSS sg13_hv_nmos w=10u l=4u ng=2 as=3.4p ad=1.7p ps=21.4u pd=10.7u
