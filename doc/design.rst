@@ -88,8 +88,9 @@ present Req is kept.
 Both input pairs compress at large input, so the chord gain at 200 mV is 0.884 (ss_cold) to
 0.957 (ss_hot) of the small-signal G1. At a given pair current, less compression costs gmF, and
 the noise at ss_hot is referred to the input through gmF. Degenerated pairs and a narrower NMOS
-pair brought the chord gain to 0.90 to 0.99 but the noise to 32.9 to 40.6 nV/rtHz (failure
-notes, amplitude_gain), so the pairs are unchanged and the rho rows include the compression.
+pair brought the chord gain to 0.90 to 0.99 but the noise to 32.9 to 40.6 nV/rtHz, with the
+earlier VBF capacitor (failure notes, amplitude_gain). The pairs are therefore unchanged, and
+the rho rows include the compression.
 
 References and noise
 --------------------
@@ -103,8 +104,10 @@ degenerated with rppd and mirrors a local diode through an RC low-pass.
   pass device and a 60u x 60u cmim (about 7 us). The folds, Req's sources and the feed of the
   NMOS reference mirror it.
 * vbl copies LPG into an NMOS diode of the sinks' own size, and VBF, its filtered copy, carries
-  the sinks and the NMOS tail. VBF's filter is fast (about 1.5 us) with a 100u x 100u gate
-  capacitance, because the sinks' drains swing with z and couple into it.
+  the sinks and the NMOS tail. VBF's filter is fast (about 1.5 us) with about 37 pF of NMOS
+  gate capacitance, because the sinks' drains swing with z and couple into it. The capacitor is
+  50 fingers of 20u/10u. As one 100u/100u device its own channel resistance left it resistive at
+  1 MHz, and it was the largest single noise source at ss_hot.
 * LPU is a filtered copy of VBP for the PMOS tail, which has no room for degeneration at 3.0 V.
 * gmS has a chain of its own: the tail diode is fed from VBN, the fold diode from the tail diode
   and the output-source diode from the fold diode, so the current balance at XP is a ratio of
@@ -116,9 +119,10 @@ ratio of the LPG-derived currents to the PMOS tail, which takes LPU from VBP. Ap
 threshold offsets one device at a time, the review of the redesign found 2.95 mV sigma at tt
 before calibration, 70% of it from these two devices. That is well inside the trim's 25 mV.
 
-The .noise estimate with the steering held in state A is 29.6 nV/rtHz at ss_hot, including the
-bench's 1 kOhm of source resistance (noise bench). ngspice has no periodic noise analysis, so
-this is an estimate from .noise with the steering held.
+The .noise estimate with the steering held in state A is 28.2 nV/rtHz at ss_hot, including the
+bench's 1 kOhm of source resistance (noise bench, extracted core). It was 29.6 nV/rtHz with the
+VBF capacitor as one 100u/100u device. ngspice has no periodic noise analysis, so this is an
+estimate from .noise with the steering held.
 
 The filters' pass devices are 0.5u/10u MOS held on. With 20 um of length they settled in 144 us
 at ss_hot, against the 100 us after which the reset may be released. At 10 um they settle in

@@ -71,6 +71,13 @@ Core redesign for the corners
   moved with the swing of z through the sinks' drain capacitance and settled over several
   microseconds after a change of amplitude. Fix: a 0.5u/1u pass device and 100u x 100u of NMOS
   gate capacitance, about 1.5 us.
+- **Resistive VBF capacitor.** The .noise contributions at ss_hot (schematic core) put the
+  largest single term in that capacitor, 10.6 nV/rtHz of the 34.1 nV/rtHz at the output. At
+  100 um of length the channel's own resistance left the capacitor resistive at 1 MHz, so VBF
+  carried its thermal noise to every sink. Fix: the same area as 50 fingers of 20u/10u, about
+  37 pF as before. The noise at ss_hot fell from 29.6 to 28.2 nV/rtHz (noise bench, extracted
+  core), and the settling times (16.7 to 84.1 us), the core_blk rows and rho at 200 mV (1.012
+  at tt, 1.003 at ss_hot) are as before.
 - **Filter start-up.** The filtered references take about 56 us at tt to settle after the
   supply ramp (settle bench). This is not a fault of the circuit, but it sets the least time from
   power-up to reset release at 100 us, which the datasheet states.
@@ -349,4 +356,5 @@ At a given pair current the product of transconductance and linear range is fixe
 attempt buys linearity with gmF, and the noise at ss_hot, referred to the input through gmF,
 rises above 30 nV/rtHz even at gm·Rs of 0.2. Less compression at the present gmF needs more
 current in the pairs, and with their folds and sinks that is more than the 0.33 mW left of the
-4 mW budget.
+4 mW budget. These attempts were run before the VBF capacitor was split into short fingers,
+which gives back about 1.4 nV/rtHz at ss_hot, too little for any of them.

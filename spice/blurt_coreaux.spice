@@ -23,8 +23,10 @@ xln vbl vbl lnr VSS sg13_hv_nmos w=400u l=5u ng=20 as=74.8p ad=68p ps=448u pd=40
 xlnr lnr VSS VSS rppd w=2u l=8u b=0
 * VBF carries the sinks' gates, whose drains swing with z. A large gate capacitance and a short
 * pass device keep its filter near 1.5 us and shrink the step that the swing couples in.
+* The capacitor is short fingers of 10 um. As one 100u/100u device its channel resistance made
+* it resistive at 1 MHz, and that resistance was the largest noise source at ss_hot.
 xlnf VBF VDD vbl VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcvbf VSS VBF VSS VSS sg13_hv_nmos w=100u l=100u as=34p ad=34p ps=201u pd=201u
+xcvbf VSS VBF VSS VSS sg13_hv_nmos w=1000u l=10u ng=50 as=176.8p ad=170p ps=1058u pd=1017u
 
 * PMOS TAIL GATE
 * The PMOS tail has no room for degeneration at 3.0 V, so it takes a filtered copy of VBP.
