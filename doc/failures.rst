@@ -324,11 +324,16 @@ configuration under build/gain, with the MREF replica changed in the same way as
 3. The same with a larger PMOS share: NMOS 16u/2u at 25 uA over 80 um, PMOS 48u/2u at 37.5 uA
    over 20 um, follower 2.7u/2u. G1 spreads by 2.5% (1.413 at ss_hot to 1.449 at ss_cold),
    G1·G2 falls to 0.92 to 0.98 and the curvature is +1.7% to +4.4% (run gain-v3-final).
+4. No resistors: a PMOS 19.2u/2u at the PMOS pair's density from M to VSS, whose raised
+   threshold was to hold M, and an NMOS follower 6.4u/2u at the NMOS pair's density. With its
+   well on VDD the body effect put M at 1.57 to 1.65 V, and with the well on vc at 1.39 to
+   1.53 V, where gmS has no headroom left (m_headroom -107 mV and -69 mV at ss_hot). G1 spread
+   by 5% and 2.8%, and the curvature was -2.6% to -12% (runs gain-v9-vdd and gain-v9-vc).
 
-In every attempt G1 is lowest at ss_hot and highest at ss_cold, as G2 is, so G1·G2 spreads
-further than with the present Req. The resistors that hold M also add noise, and the present
-diode at four times the pairs' density tracks gmF better (1.6%) than any of the three. The
-present Req is kept.
+In the first three attempts G1 is lowest at ss_hot and highest at ss_cold, as G2 is, so G1·G2
+spreads further than with the present Req. The resistors that hold M also add noise, and the present
+diode at four times the pairs' density tracks gmF better (1.6%) than any of them. The present
+Req is kept.
 
 amplitude_gain (compression of the input pairs at 200 mV, review L8), still open:
 
