@@ -291,6 +291,9 @@ A few choices are not obvious from the netlist.
   (0.32% against 0.29%).
 * TRIMZ rests at 1.61 to 1.77 V. NMOS steering switches cannot pass that level at 3.0 V, and
   without its cascode the fixed sink ran 0.25 LSB high.
+* The bit sources' gate line dp carries about 10 pF of PMOS gate (xcdp). The sources copy the
+  noise of dp into TRIM in proportion to the code. Without the capacitor the input noise at
+  ss_hot was 30.1 nV/rtHz at code 63, and with it 28.5 nV/rtHz (noise_code63, extracted core).
 
 The core's own gain falls towards the ends of the trim range, so the end steps are 0.3% (tt)
 to 0.5% (cold corners) larger than the LSB at the centre, and range/31.5 is about 0.1% above it.

@@ -357,10 +357,11 @@ input switch, and it ran no whole calibration transient. It found these faults.
      - Noise at ss_hot grows with the trim codes, from 27.5 nV/rtHz with ideal trims to
        30.35 nV/rtHz at code 63, because the DAC's replica and sources add noise into TRIMZ.
      - minor
-     - Still open and listed (trim_noise_high_code). The trim DAC was rebuilt since (fault 3),
-       and its noise at the end codes has not been rerun.
-     - noise bench at the mid code (28.7 nV/rtHz at ss_hot with the extracted core); the end
-       codes are not run.
+     - Fixed. With the rebuilt DAC the noise at code 63 was 31.5 nV/rtHz at ss_hot on the
+       extracted core. The VBF capacitor in short fingers took it to 30.1, and 10 pF of gate on
+       the DAC's source line dp to 28.5 nV/rtHz, with 28.0 at the mid code.
+     - noise (noise_1M, mid code) and the project row noise_code63 (both trims at code 63,
+       state A at its null) at ss_hot.
    * - 6
      - The notes said the bias core's single devices no longer set the N/P ratio; xlu in
        the core's references and xmn1 in the bias core still give 1.74 mV sigma each, 70% of

@@ -199,6 +199,14 @@ Bias, trim DAC and the small blocks
   sources steered between TRIM and VSS, the fixed 31.5 LSB as an NMOS sink, and every PMOS
   cascode built of identical 0.375 um fingers (single-finger cascodes drifted the bit weights
   by 0.025%). The DAC then took 36.8 uA at tt.
+- **Trim noise at the end code.** Found at review with the earlier DAC: the input noise at
+  ss_hot grew with the codes to 30.35 nV/rtHz at code 63. With the rebuilt DAC it was 31.5
+  nV/rtHz there (extracted core, input at -25.2 mV to hold state A at its null), 30.1 once the
+  VBF capacitor was split. The bit sources copy the noise of their gate line dp into TRIM in
+  proportion to the code, and the reference diode and its feed put most of it there. Fix:
+  about 10 pF of PMOS gate on dp, 28.5 nV/rtHz at code 63. The LSB, the steps and the range
+  move by less than 0.005% (trimdac at the four corners), and the code steps settle within
+  1.9 ns as before (trimdac_step at tt).
 - **Trim LSB after the core redesign.** The replica still modelled the first core's pairs
   (8u/1u NMOS, 32u/1u PMOS), and against the new core's gmF of 324 uS the LSB came out at
   0.726 mV at tt (trim bench, first 31 codes). A first draft with 75 uA of replica tails drew

@@ -84,6 +84,9 @@ xmcv ncvs db VSS VSS sg13_hv_nmos w=16u l=20u ng=8 as=3.64p ad=3.04p ps=23.6u pd
 xmcvc dp VBNC ncvs VSS sg13_hv_nmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xmd1 nd1s dp VDD VDD sg13_hv_pmos w=16u l=8u ng=16 as=3.34p ad=3.04p ps=24.7u pd=22.1u        ; 16 half-LSB units
 xmd1c dp VBPC nd1s VDD sg13_hv_pmos w=3u l=1u ng=8 as=0.682p ad=0.57p ps=7.39u pd=6.04u ; unit cascode density in 0.375 um fingers
+* The bit sources copy the noise of dp into TRIM in proportion to the code, and at code 63 it
+* took the input noise at ss_hot above 30 nV/rtHz. About 10 pF of gate filters it at 1 MHz.
+xcdp VDD dp VDD VDD sg13_hv_pmos w=280u l=10u ng=14 as=49.6p ad=47.6p ps=570u pd=529u
 
 * FIXED SINK, 31.5 LSB FROM TRIM
 * TRIM rests at 1.6 to 1.8 V, so the sink sits under a cascode to hold it at the reference's
