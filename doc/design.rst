@@ -79,11 +79,12 @@ Gain over the corners
 core_blk on the schematic gives G1 of 1.706 (tt) to 1.734 (ss_cold) and G2 of 0.652 (ss_hot)
 to 0.675 (ss_cold), so G1·G2 runs from 1.117 to 1.171 and most of its spread is G2's.
 
-We tried Req's devices at the pairs' gm/I three times (failure notes, g1_device_ratio). Each
-version needs rppd under its devices to keep M at its level, and each spread G1 further, by 2.5
-to 2.9%, lowest at ss_hot like G2. An NMOS Req alone cannot make G1 a device ratio, because gmF
-also holds the PMOS pair, and 1 + gm_p/gm_n of the pairs moves by about 3% over the corners. The
-present Req is kept.
+We tried Req's devices at the pairs' gm/I four times (failure notes, g1_device_ratio). Three
+versions need rppd under their devices to keep M at its level, and each spread G1 further, by
+2.5 to 2.9%, lowest at ss_hot like G2. The fourth held M up by a PMOS's body effect and put it
+too high for gmS. An NMOS Req alone cannot make G1 a device ratio, because gmF also holds the
+PMOS pair, and 1 + gm_p/gm_n of the pairs moves by about 3% over the corners. The present Req
+is kept.
 
 Both input pairs compress at large input, so the chord gain at 200 mV is 0.884 (ss_cold) to
 0.957 (ss_hot) of the small-signal G1. At a given pair current, less compression costs gmF, and

@@ -225,8 +225,9 @@ schematic or another run.
        density; a trial at the pairs' density put M at 0.84 V and broke the headroom of the
        steering (recorded in the failure notes). Three later attempts at the pairs' gm/I, with
        rppd under Req to hold M, spread G1 by 2.5 to 2.9% over the corners against 1.6% now,
-       because gmF also holds the PMOS pair, and G2 (0.652 to 0.675) carries most of the spread
-       of G1·G2 (schematic, failure notes). Listed in the pending file (g1_device_ratio).
+       because gmF also holds the PMOS pair. A fourth without resistors put M too high for gmS.
+       G2 (0.652 to 0.675) carries most of the spread of G1·G2 (schematic, failure notes).
+       Listed in the pending file (g1_device_ratio).
      - core_blk row g1g2_band at every corner (1.03 to 1.28, the widest band in which
        rho_200m_10M can hold with the compression of 0.82 to 0.90 seen over the corners).
    * - L3

@@ -206,7 +206,7 @@ Bias, trim DAC and the small blocks
   proportion to the code, and the reference diode and its feed put most of it there. Fix:
   about 10 pF of PMOS gate on dp, 28.5 nV/rtHz at code 63. The LSB, the steps and the range
   move by less than 0.005% (trimdac at the four corners), and the code steps settle within
-  1.9 ns as before (trimdac_step at tt).
+  1.9 ns, against 2.3 ns before (trimdac_step at tt).
 - **Trim LSB after the core redesign.** The replica still modelled the first core's pairs
   (8u/1u NMOS, 32u/1u PMOS), and against the new core's gmF of 324 uS the LSB came out at
   0.726 mV at tt (trim bench, first 31 codes). A first draft with 75 uA of replica tails drew
