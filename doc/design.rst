@@ -89,9 +89,9 @@ is kept.
 Both input pairs compress at large input, so the chord gain at 200 mV is 0.884 (ss_cold) to
 0.957 (ss_hot) of the small-signal G1. At a given pair current, less compression costs gmF, and
 the noise at ss_hot is referred to the input through gmF. Degenerated pairs and a narrower NMOS
-pair brought the chord gain to 0.90 to 0.99 but the noise to 32.9 to 40.6 nV/rtHz, with the
-earlier VBF capacitor (failure notes, amplitude_gain). The pairs are therefore unchanged, and
-the rho rows include the compression.
+pair brought the chord gain to 0.90 to 0.99 but the noise to 32.9 to 40.6 nV/rtHz, before the
+VBF and trim DAC capacitors were changed (failure notes, amplitude_gain). The pairs are
+therefore unchanged, and the rho rows include the compression.
 
 References and noise
 --------------------
@@ -120,9 +120,9 @@ ratio of the LPG-derived currents to the PMOS tail, which takes LPU from VBP. Ap
 threshold offsets one device at a time, the review of the redesign found 2.95 mV sigma at tt
 before calibration, 70% of it from these two devices. That is well inside the trim's 25 mV.
 
-The .noise estimate with the steering held in state A is 28.2 nV/rtHz at ss_hot, including the
+The .noise estimate with the steering held in state A is 28.0 nV/rtHz at ss_hot, including the
 bench's 1 kOhm of source resistance (noise bench, extracted core). It was 29.6 nV/rtHz with the
-VBF capacitor as one 100u/100u device. ngspice has no periodic noise analysis, so this is an
+VBF capacitor as one 100u/100u device and without the trim DAC's capacitor on dp. ngspice has no periodic noise analysis, so this is an
 estimate from .noise with the steering held.
 
 The filters' pass devices are 0.5u/10u MOS held on. With 20 um of length they settled in 144 us

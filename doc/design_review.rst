@@ -257,8 +257,8 @@ schematic or another run.
        failure notes. bias_startup holds. The filters first settled in 144 us at ss_hot,
        against the 100 us reset requirement; with their pass devices at half the length they
        settle in 17 to 84 us, and the noise at ss_hot was 29.6 nV/rtHz. With the VBF
-       capacitor in short fingers it is 28.2 nV/rtHz (settle and noise benches, extracted
-       core).
+       capacitor in short fingers and the trim DAC's capacitor on dp it is 28.0 nV/rtHz
+       (settle and noise benches, extracted core).
      - noise (noise_1M); bias_startup; settle (ref_settle) at every corner; rect_20m_10m at tt.
    * - L6
      - The trim step missed at three corners (0.815, 0.812 and 0.803 mV).

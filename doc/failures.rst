@@ -339,9 +339,9 @@ configuration under build/gain, with the MREF replica changed in the same way as
    by 5% and 2.8%, and the curvature was -2.6% to -12% (runs gain-v9-vdd and gain-v9-vc).
 
 In the first three attempts G1 is lowest at ss_hot and highest at ss_cold, as G2 is, so G1·G2
-spreads further than with the present Req. The resistors that hold M also add noise, and the present
-diode at four times the pairs' density tracks gmF better (1.6%) than any of them. The present
-Req is kept.
+spreads further than with the present Req. The resistors that hold M also add noise, and the
+present diode at four times the pairs' density tracks gmF better (1.6%) than any of them. The
+present Req is kept.
 
 amplitude_gain (compression of the input pairs at 200 mV, review L8), still open:
 
@@ -369,5 +369,5 @@ At a given pair current the product of transconductance and linear range is fixe
 attempt buys linearity with gmF, and the noise at ss_hot, referred to the input through gmF,
 rises above 30 nV/rtHz even at gm·Rs of 0.2. Less compression at the present gmF needs more
 current in the pairs, and with their folds and sinks that is more than the 0.33 mW left of the
-4 mW budget. These attempts were run before the VBF capacitor was split into short fingers,
-which gives back about 1.4 nV/rtHz at ss_hot, too little for any of them.
+4 mW budget. These attempts were run before the VBF and trim DAC capacitors were changed,
+which gives back about 1.6 nV/rtHz at ss_hot, too little for any of them.
