@@ -122,8 +122,8 @@ before calibration, 70% of it from these two devices. That is well inside the tr
 
 The .noise estimate with the steering held in state A is 28.0 nV/rtHz at ss_hot, including the
 bench's 1 kOhm of source resistance (noise bench, extracted core). It was 29.6 nV/rtHz with the
-VBF capacitor as one 100u/100u device and without the trim DAC's capacitor on dp. ngspice has no periodic noise analysis, so this is an
-estimate from .noise with the steering held.
+VBF capacitor as one 100u/100u device and without the trim DAC's capacitor on dp. ngspice has
+no periodic noise analysis, so this is an estimate from .noise with the steering held.
 
 The filters' pass devices are 0.5u/10u MOS held on. With 20 um of length they settled in 144 us
 at ss_hot, against the 100 us after which the reset may be released. At 10 um they settle in
