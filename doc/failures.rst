@@ -71,6 +71,13 @@ Core redesign for the corners
   moved with the swing of z through the sinks' drain capacitance and settled over several
   microseconds after a change of amplitude. Fix: a 0.5u/1u pass device and 100u x 100u of NMOS
   gate capacitance, about 1.5 us.
+- **Resistive VBF capacitor.** The .noise contributions at ss_hot (schematic core) put the
+  largest single term in that capacitor, 10.6 nV/rtHz of the 34.1 nV/rtHz at the output. At
+  100 um of length the channel's own resistance left the capacitor resistive at 1 MHz, so VBF
+  carried its thermal noise to every sink. Fix: the same area as 50 fingers of 20u/10u, about
+  37 pF as before. The noise at ss_hot fell from 29.6 to 28.2 nV/rtHz (noise bench, extracted
+  core), and the settling times (16.7 to 84.1 us), the core_blk rows and rho at 200 mV (1.012
+  at tt, 1.003 at ss_hot) are as before.
 - **Filter start-up.** The filtered references take about 56 us at tt to settle after the
   supply ramp (settle bench). This is not a fault of the circuit, but it sets the least time from
   power-up to reset release at 100 us, which the datasheet states.
@@ -404,3 +411,70 @@ calibration ends, the dumps carry about 520 nA each at tt and 110 nA at ss_hot w
 as built, so the free state rests well to the dump side of the balance that the replica sets.
 The remaining loss needs less capacitance at z, which changes the drawn core, or a free-state
 rest level that the nulls leave balanced, which is not yet designed, so the row stays open.
+
+g1_device_ratio (Req's devices at the gm/I of gmF's pairs, review L2), still open:
+
+Before these attempts, core_blk on the schematic gives G1 of 1.706 to 1.734 and G2 of 0.652
+(ss_hot) to 0.675 (ss_cold), so G1·G2 runs from 1.117 to 1.171 and most of its spread is G2's
+(run gain-v0). The gm/I of xr2 is 3.2 to 5.0 against 6.0 to 8.8 for the NMOS pair devices. Each
+attempt was run with core_blk on the schematic at the four corners, from a scratch copy of the
+configuration under build/gain, with the MREF replica changed in the same way as Req.
+
+1. NMOS Req at the NMOS pair's density and length: diode 40u/2u (five 8 um fingers) at 62.5 uA
+   over 26 um of rppd (about 3.4 kOhm), which holds M at 1.06 to 1.21 V, follower 1.55u/2u at
+   the same density, six PMOS units into M. G1 spreads by 2.9%, from 1.789 (ss_hot) to 1.841
+   (ss_cold), and G1·G2 by 6.5% (1.167 to 1.243). The curvature is -1.0% to -2.2%, and it
+   spreads by 1.2% over the corners, so no follower width holds all four within 0.5%. The idle
+   device passes 128 nA at the ss_cold peak, and the core draws 65 uA more (run gain-v1-final).
+   A Req of NMOS devices alone leaves G1 following 1 + gm_p/gm_n of the pairs, which moves by
+   about 3% over the corners (gm/I of the NMOS and PMOS pair devices is 7.3 and 5.7 at tt, 6.0
+   and 4.6 at ss_hot, 8.8 and 7.3 at ss_cold).
+2. Req of both device types, each at its own pair's density: NMOS diode 24u/2u at 37.5 uA over
+   53 um of rppd in parallel with a PMOS 32u/2u at 25 uA (well on its source, gate and drain on
+   VSS) whose source takes M through 30 um of rppd, follower 2.4u/2u. The curvature is -0.24% to
+   +0.66%, the sinks keep 37.5 mV at ss_hot (24.8 mV before) and the idle device passes at most
+   17 nA. G1 still spreads by 2.8% (1.548 at ss_hot to 1.591 at ss_cold), G1·G2 reads 1.010 at
+   ss_hot against the band's 1.03, and the noise at ss_hot is 31.6 nV/rtHz against 29.8 before,
+   with the resistors under Req and G1 8% lower (runs gain-v2b and gain-noise-v2b).
+3. The same with a larger PMOS share: NMOS 16u/2u at 25 uA over 80 um, PMOS 48u/2u at 37.5 uA
+   over 20 um, follower 2.7u/2u. G1 spreads by 2.5% (1.413 at ss_hot to 1.449 at ss_cold),
+   G1·G2 falls to 0.92 to 0.98 and the curvature is +1.7% to +4.4% (run gain-v3-final).
+4. No resistors: a PMOS 19.2u/2u at the PMOS pair's density from M to VSS, whose raised
+   threshold was to hold M, and an NMOS follower 6.4u/2u at the NMOS pair's density. With its
+   well on VDD the body effect put M at 1.57 to 1.65 V, and with the well on vc at 1.39 to
+   1.53 V, where gmS has no headroom left (m_headroom -107 mV and -69 mV at ss_hot). G1 spread
+   by 5% and 2.8%, and the curvature was -2.6% to -12% (runs gain-v9-vdd and gain-v9-vc).
+
+In the first three attempts G1 is lowest at ss_hot and highest at ss_cold, as G2 is, so G1·G2
+spreads further than with the present Req. The resistors that hold M also add noise, and the
+present diode at four times the pairs' density tracks gmF better (1.6%) than any of them. The
+present Req is kept.
+
+amplitude_gain (compression of the input pairs at 200 mV, review L8), still open:
+
+Before these attempts, g1_ratio_200m is 0.884 (ss_cold) to 0.957 (ss_hot) and the noise at
+ss_hot is 29.8 nV/rtHz, both on the schematic (runs gain-v0 and gain-noise-v0). The attempts
+change the core only. The trim DAC's replica would have to copy any change of the pairs, and
+was not changed.
+
+1. Both pairs degenerated by rppd in series with each source, 10.5 um (NMOS, about 1.4 kOhm) and
+   13.5 um (PMOS), so gm·Rs is about 0.5. The tails stay single, so their noise stays common to
+   both sides. Req's devices and currents were scaled by 1/1.6 to restore G1. g1_ratio_200m is
+   0.949 to 0.994 and G1 1.730 to 1.757, but the idle device passes 196 nA at the ss_cold peak,
+   where M now falls further, and the noise at ss_hot is 40.6 nV/rtHz (runs gain-v5a and
+   gain-noise-v5).
+2. The same at gm·Rs of about 0.2 (4.2 um and 5.4 um), Req scaled by 1.2: g1_ratio_200m 0.929
+   to 0.980, the other core_blk rows as before except the curvature at tt (+0.63% against
+   +0.58%), and 38 mV for the sinks at ss_hot, but the noise at ss_hot is 34.5 nV/rtHz (runs
+   gain-v6a and gain-noise-v6).
+3. The NMOS pair, which compresses more, at half its width (16u/2u, two fingers) and the same
+   current, Req scaled by 1.2: g1_ratio_200m 0.904 to 0.973, G1 1.766 to 1.814, 157 nA through
+   the idle device at the ss_cold peak, and 32.9 nV/rtHz at ss_hot (runs gain-v7a and
+   gain-noise-v7).
+
+At a given pair current the product of transconductance and linear range is fixed, so each
+attempt buys linearity with gmF, and the noise at ss_hot, referred to the input through gmF,
+rises above 30 nV/rtHz even at gm·Rs of 0.2. Less compression at the present gmF needs more
+current in the pairs, and with their folds and sinks that is more than the 0.33 mW left of the
+4 mW budget. These attempts were run before the VBF and trim DAC capacitors were changed,
+which gives back about 1.6 nV/rtHz at ss_hot, too little for any of them.
