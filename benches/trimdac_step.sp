@@ -4,6 +4,9 @@ vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbpc vbn vbnc blurt_bias
 * The two DACs on one bias lose the operating point at ss_cold without a guess.
 .nodeset v(vbn)=0.95 v(vbp)={vdd-1}
+* At ss_cold the operating point also needs the tighter tolerance; with ngspice's default the
+* bias core's node n1s stopped gmin and source stepping.
+.option reltol=1e-4
 
 * MID-RAIL REFERENCE
 vref vrefs 0 1.65

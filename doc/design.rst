@@ -132,8 +132,8 @@ ratio of the LPG-derived currents to the PMOS tail, which takes LPU from VBP. Ap
 threshold offsets one device at a time, the review of the redesign found 2.95 mV sigma at tt
 before calibration, 70% of it from these two devices. That is well inside the trim's 25 mV.
 
-The .noise estimate with the steering held in state A is NOISE_MID nV/rtHz at ss_hot, including
-the bench's 1 kOhm of source resistance (noise bench, extracted core, NOISE_RUN). ngspice has no
+The .noise estimate with the steering held in state A is 26.2 nV/rtHz at ss_hot, including
+the bench's 1 kOhm of source resistance (noise bench, extracted core, noise bench run at 50595a1). ngspice has no
 periodic noise analysis, so this is an estimate from .noise with the steering held. It was
 29.6 nV/rtHz with the VBF capacitor as one 100u/100u device and without the trim DAC's
 reference filters.
@@ -341,7 +341,10 @@ A few choices are not obvious from the netlist.
   of 25.008 mV at ss_cold (25.006 mV before), so the margins stay at 0.008% and 0.03%. The
   sources stay on, so a code step barely disturbs the filtered gates. The worst mean error over
   100 to 600 ns after a step rose from 9e-5 to 5e-4 LSB at tt and is 7e-4 LSB at ss_hot
-  (trimdac_step), and every step settles to 0.1 LSB within 2.2 ns.
+  (trimdac_step), and every step settles to 0.1 LSB within 2.2 ns. At ss_cold the bench needs
+  reltol 1e-4 to find its operating point. There the first four steps of the search read 0.012
+  to 0.040 LSB of mean error and the later ones at most 0.0013 LSB, and every step settles to
+  0.1 LSB within 1.6 ns (trimdac_step at 50595a1 with that tolerance, four corners).
 
 The core's own gain falls towards the ends of the trim range, so the end steps are 0.3% (tt)
 to 0.5% (cold corners) larger than the LSB at the centre, and range/31.5 is about 0.1% above it.

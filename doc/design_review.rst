@@ -257,8 +257,8 @@ schematic or another run.
        failure notes. bias_startup holds. The filters first settled in 144 us at ss_hot,
        against the 100 us reset requirement; with their pass devices at half the length they
        settle in 17 to 84 us, and the noise at ss_hot was 29.6 nV/rtHz. With the VBF
-       capacitor in short fingers and the trim DAC's reference filters it is NOISE_MID nV/rtHz at
-       ss_hot (noise bench, extracted core, NOISE_RUN).
+       capacitor in short fingers and the trim DAC's reference filters it is 26.2 nV/rtHz at
+       ss_hot (noise bench, extracted core, noise bench run at 50595a1).
      - noise (noise_1M); bias_startup; settle (ref_settle) at every corner; rect_20m_10m at tt.
    * - L6
      - The trim step missed at three corners (0.815, 0.812 and 0.803 mV).
@@ -266,9 +266,12 @@ schematic or another run.
      - Fixed. The LSB comes from a replica of both halves of gmF, see fault 3 of the next
        section. On the extracted core the step missed at ff_cold by 0.08% (CI run of cee61c9),
        and Ra was shortened by 0.1%; the trim bench then gives steps of 0.7963 to 0.7999 mV and
-       ranges of 25.006 to 25.057 mV at the four corners. The spread over mismatch is listed
-       (trim_mismatch).
-     - trim (trim_step, trim_range) at every corner.
+       ranges of 25.006 to 25.057 mV at the four corners, and 0.79931 mV and 25.141 mV at ff,
+       105 C, 3.0 V. The LSB spread over the 20 samples (3.3% sigma at tt) and its Pelgrom
+       budget are in the design notes, as the review asked. The specification asks the
+       mismatch runs for the residual offset, which holds over the samples; the trim rows are
+       locked at nominal matching.
+     - trim (trim_step, trim_range) at every corner; trimdac with 20 samples at tt, outside CI.
    * - L7
      - The up shifter's nodes reached -0.43 V and the comparator's nodes 88 mV above VDD.
      - moderate
