@@ -52,7 +52,7 @@ Junction temperature         -40 to 105 C
 VREF                         1.65 V                 mid-rail, from the system's bench reference
 Input peak                   5 to 350 mV            judged at 20 mV and 200 mV
 Input frequency              up to 10 MHz
-CLK                          10 MHz                 200 ps edges through 50 Ohm in the benches
+CLK                          10 MHz                 a digital clock into the logic in the benches
 Reset release after power-up at least 100 us        the reference settling below
 ============================ ====================== ============================================
 
@@ -61,9 +61,9 @@ Calibration
 
 After reset the logic shorts the input (CAL), opens RL (LDOFF) and forces state A, in which a
 pedestal of 4 uA flows through the active steering device. For each bit of trim A it sets the
-trial code, resets CAVG to VREF for one cycle (CRST), lets the error current integrate for 12
-cycles and strobes the comparator in the last one. The comparator reads XP against VREF, and the
-bit is kept or cleared. Trim B is then searched the same way in state B. The logic releases CAL,
+trial code, resets CAVG to VREF for one cycle (CRST), lets the error current integrate for five
+cycles and strobes the comparator in the seventh, when the bit is decided. The comparator reads XP against VREF, and the bit
+is kept or cleared. Trim B is then searched the same way in state B. The logic releases CAL,
 LDOFF and the forced state, holds both codes and raises DONE, 87 cycles after the reset release.
 While CAL is high, half an LSB is drawn from the trim node of the forced output, so that the
 search rounds to the nearest code.
@@ -87,14 +87,14 @@ the start-up calibration, at nominal matching. The design gain is one.
 ================= ========== ========== ========== ========== ==================
 Condition         tt         ss_hot     ss_cold    ff_cold    Limit
 ================= ========== ========== ========== ========== ==================
-200 mV, 10 MHz    1.0118     1.0034     1.0045     1.0105     0.93 to 1.05
-20 mV, 2 MHz      1.0763     0.9747     1.1347     1.1219     at least 0.90
-20 mV, 10 MHz     0.8176     0.6027     0.8975     0.9457     0.95 (stretch, missed)
+200 mV, 10 MHz    1.0138     1.0056     1.0067     1.0129     0.93 to 1.05
+20 mV, 2 MHz      1.0858     0.9838     1.1584     1.1253     at least 0.90
+20 mV, 10 MHz     0.8265     0.6122     0.9211     0.9491     0.95 (stretch, missed)
 ================= ========== ========== ========== ========== ==================
 
-All three are extracted, from the CI run of 5ce2ea1. The 20 mV, 10 MHz row is a stretch goal
-and gates nothing. The small-signal gain G1·G2 (core_blk, extracted) is 1.125 (tt), 1.118
-(ss_hot), 1.172 (ss_cold) and 1.148 (ff_cold); both input pairs compress, so the chord gain at
+All three are extracted, from the CI run of 62b1cc2. The 20 mV, 10 MHz row is a stretch goal
+and gates nothing. The small-signal gain G1·G2 (core_blk, extracted) is 1.126 (tt), 1.120
+(ss_hot), 1.173 (ss_cold) and 1.148 (ff_cold); both input pairs compress, so the chord gain at
 200 mV is 0.88 to 0.96 of it.
 
 Offsets before and after calibration
@@ -107,37 +107,40 @@ pre-calibration figure is the null at the mid code (32) of both trims.
 =============================== ================================= ==================== =========
 Figure                          20 mismatch samples at tt         Nominal, 4 corners   Limit
 =============================== ================================= ==================== =========
-State A, before calibration     -3.76 to +8.97 mV, sigma 4.28 mV  +1.57 to +2.81 mV
-State B, before calibration     -8.03 to +3.46 mV, sigma 3.44 mV  -2.88 to -1.50 mV
-State A, after calibration      -0.51 to +0.43 mV                 -0.17 to +0.43 mV    ±1.5 mV
-State B, after calibration      -0.67 to +0.36 mV                 -0.33 to +0.16 mV    ±1.5 mV
+State A, before calibration     -4.10 to +8.25 mV, sigma 4.22 mV  +1.78 to +2.88 mV
+State B, before calibration     -7.37 to +3.37 mV, sigma 3.35 mV  -2.95 to -2.15 mV
+State A, after calibration      -0.70 to +0.49 mV                 -0.23 to +0.63 mV    ±1.5 mV
+State B, after calibration      -0.64 to +0.46 mV                 -0.55 to +0.19 mV    ±1.5 mV
 =============================== ================================= ==================== =========
 
-At nominal matching the searches end on codes 34 (tt, ss_hot), 33 (ss_cold) and 35 (ff_cold)
-in both states. All figures are from the CI run of 5ce2ea1.
+At nominal matching the searches end on codes 34 (tt), 35 (ss_hot, ff_cold) and 33 (ss_cold)
+in both states. The nominal figures come from the cal bench, which runs the offset deck at the
+four corners. All figures are from the CI run of 62b1cc2.
 
 Trim and comparator
 ~~~~~~~~~~~~~~~~~~~
 
 Each trim DAC is a six-bit bipolar current DAC whose LSB is a fixed fraction of a replica of
 gmF, so the input-referred step holds over process and temperature. The figures come from the
-trim bench with the extracted core, CI run of 5ce2ea1.
+trim bench with the extracted core, CI run of 62b1cc2.
 
 ======================== ========= ========= ========= ========= ==============
 Figure                   tt        ss_hot    ss_cold   ff_cold   Limit
 ======================== ========= ========= ========= ========= ==============
-Largest step (mV)        0.7975    0.7963    0.7978    0.7998    at most 0.8
-Range from zero (mV)     25.045    25.046    25.007    25.057    at least 25
+Largest step (mV)        0.7975    0.7965    0.7977    0.7999    at most 0.8
+Range from zero (mV)     25.046    25.046    25.007    25.058    at least 25
 ======================== ========= ========= ========= ========= ==============
 
-The window holds at nominal matching only: over the 20 mismatch samples at tt the LSB at the
-centre spreads by 4.0% sigma (trimdac block bench, schematic core, earlier Ra of 61.01 um).
+At ff, 105 C and 3.0 V the step is 0.7993 mV and the range 25.141 mV (trim bench, extracted
+core, run outside CI). The window holds at nominal matching: over the 20 mismatch samples at tt
+the LSB at the centre spreads by 3.3% sigma (trimdac block bench, schematic core, run outside
+CI), which the design notes break down. The residual offsets above hold over the same samples.
 
 The comparator is a StrongARM latch that reads XP against VREF. Its offset and decision time
-come from its block bench (comp_blk, schematic, CI run of 5ce2ea1). During the search the
+come from its block bench (comp_blk, schematic, CI run of 62b1cc2). During the search the
 error current integrates on CAVG for five clock cycles (T = 500 ns), so the comparator offset
 is divided at the input by the integrator gain G1·gmS·T/CAVG. The gain below is computed from
-the model bench's parameters at each corner (model notes, at 59cae9b).
+the model bench's parameters at each corner (model notes, CI run of 62b1cc2).
 
 =============================== ========= ========= ========= =========
 Figure                          tt        ss_hot    ss_cold   ff_cold
@@ -157,19 +160,21 @@ Calibration, noise, power and bias
 Figure                         Value                                      Limit
 ============================== ========================================== ================
 Calibration time               87 cycles of 10 MHz at every corner        at most 96
-Input-referred noise at 1 MHz  29.59 nV/rtHz at ss_hot                    at most 30
+Input-referred noise at 1 MHz  26.21 nV/rtHz at ss_hot, mid code          at most 30
+Noise at the end codes         26.88 nV/rtHz at ss_hot, worst of four      at most 30
 Supply power                   3.67 mW at tt, 3.3 V, 27 C                 at most 4 mW
 Bias start-up                  1.39 (ff_cold) to 1.92 us (ss_hot)         at most 10 us
 Bias loop gain                 0.589 to 0.602                             at most 0.9
-Reference settling             16.7 (ff_cold) to 84.1 us (ss_hot)         at most 100 us
+Reference settling             21.2 (ff_cold) to 82.4 us (ss_hot)         at most 100 us
 ============================== ========================================== ================
 
 The noise figure is a .noise estimate with the steering held in state A and both trims at the
-mid code, because ngspice has no periodic noise analysis and its devices are silent in a
+mid code, and at codes 0 and 63 of each DAC in its own state with the input at the code's null,
+because ngspice has no periodic noise analysis and its devices are silent in a
 transient. The power is the larger of the calibration and the normal operation with a 200 mV,
 10 MHz input, from a transient. The reference settling is the time after the supply ramp until
 the output rests within 0.1 mV, so reset must be released later than that. All are from the
-CI run of 5ce2ea1 (noise, calibration and power with the extracted core, bias on its
+CI run of 62b1cc2 (noise, calibration and power with the extracted core, bias on its
 schematic).
 
 Model
@@ -179,14 +184,14 @@ A real-number SystemVerilog model of the analog path (model/blurt_model.sv, desc
 model notes) takes its gm, pole, Req and offset parameters from block decks at each corner. The
 model bench runs those decks, the model after its own calibration and the whole circuit at
 200 mV and 10 MHz in one command (`signoff sim signoff/blurt.toml model --corner C`, extracted
-core, CI run of 5ce2ea1).
+core, CI run of 62b1cc2).
 
 ======================== ========= ========= ========= ========= ==============
 Figure                   tt        ss_hot    ss_cold   ff_cold   Limit
 ======================== ========= ========= ========= ========= ==============
-ρDC, model               1.0103    1.0107    1.0001    1.0090
-ρDC, whole circuit       1.0118    1.0034    1.0045    1.0105
-Difference               0.0014    0.0074    0.0044    0.0015    at most 0.02
+ρDC, model               1.0113    1.0128    0.9958    1.0094
+ρDC, whole circuit       1.0138    1.0056    1.0067    1.0129
+Difference               0.0025    0.0071    0.0109    0.0034    at most 0.02
 ======================== ========= ========= ========= ========= ==============
 
 Calibration logic
@@ -195,17 +200,18 @@ Calibration logic
 The calibration logic (rtl/blurt_cal.sv) is checked by a self-checking testbench around the
 model, with offsets across the whole trim range and beyond it in both states, resets in the
 middle of a search, and the hold after DONE. It passes all 226 checks of its 37 cases, and a
-reset test in Icarus finds no unknown output in 481 samples (CI run of 5ce2ea1). Routed in the kit's standard cells by the stock OpenROAD flow, it has 200 cells
+reset test in Icarus finds no unknown output in 481 samples (CI run of 62b1cc2). Routed in the kit's standard cells by the stock OpenROAD flow, it has 200 cells
 (30 flip-flops) and 3016 um² of cell area. With a 5% derate the setup slack at 10 MHz is 78.3
 ns (slow Liberty, 1.08 V, 125 C) and 79.2 ns (fast, 1.32 V, -40 C), the hold slack 0.388 ns
-and 0.132 ns, and the router reports no violation (CI run of 5ce2ea1). The flow estimates 19.9 uW (slow) to 30.0 uW (fast) at its default switching
+and 0.132 ns, and the router reports no violation (CI run of 62b1cc2). The flow estimates 19.9 uW (slow) to 30.0 uW (fast) at its default switching
 activity, which adds under 1% to the supply power.
 
 Curves
 ------
 
 ρDC against amplitude at 2 and 10 MHz for every corner, and against frequency at 200 mV, from
-the model (`make model-records`, at 59cae9b). The model is within 0.008 of the whole circuit
+the model (model bench runs of the CI run of 62b1cc2, through scripts/model_records.py). The
+model is within 0.011 of the whole circuit
 at 200 mV and 10 MHz, and reads up to 0.06 high against it at 20 mV and 10 MHz, so the small
 amplitudes at 10 MHz are a rough record.
 
@@ -226,6 +232,7 @@ Open items
 
 These figures are missed and are listed in the project's pending list with their attempts in
 the failure notes: two of the project's own rows on the core (sink headroom at ss_hot, 24 mV
-against 100, and Req's curvature, -0.61% to +0.55% against 0.5%), and the stretch row at 20 mV
-and 10 MHz. The trim
-step and range hold at nominal matching only (the LSB spreads by 4.0% sigma over mismatch).
+against 100, and Req's curvature, -0.61% to +0.55% against 0.5%), the same sinks at ff, 105 C
+and 3.0 V, and the stretch row at 20 mV and 10 MHz. Two findings of the design review also stay
+open after their attempts: G1 is not a ratio of devices alone, and the gain falls with
+amplitude as both input pairs compress (G1·G2 and the 200 mV figures above include both).

@@ -426,10 +426,10 @@ would add about 100 uA a DAC, which takes power_tt past 4 mW, and would still le
 in all, so we did not try it.
 
 What the trim must do under mismatch is null the offset, and that is judged by the offset rows
-over the 20 mismatch samples of the offset bench. In the CI run of 5ce2ea1 the residuals are
--0.51 to +0.43 mV (state A) and -0.67 to +0.36 mV (state B) against 1.5 mV, with 4.28 and 3.44
+over the 20 mismatch samples of the offset bench. In the CI run of 62b1cc2 the residuals are
+-0.70 to +0.49 mV (state A) and -0.64 to +0.46 mV (state B) against 1.5 mV, with 4.22 and 3.35
 mV sigma before calibration. The rounding leaves at most half of the largest step, 0.47 mV in
-the worst sample above, and the smallest range, 23.44 mV, is 5.5 sigma of the offset before
+the worst sample above, and the smallest range, 23.44 mV, is 5.6 sigma of the offset before
 calibration.
 
 Crossing corners

@@ -202,7 +202,10 @@ Benches and tools
   circuit run alongside its block decks; and the fault judged by the model row at ss_hot alone.
   At tt, rect_200m then took 10,086 time points and read rho 1.011854 (1.011762 before),
   rect_20m read 1.076229 (1.076270), the cal run gave the same codes and residuals within
-  1 uV, and the trim bench the same step and range within 0.01 uV.
+  1 uV, and the trim bench the same step and range within 0.01 uV. The clean-clone run of
+  62b1cc2, with the gmS, VBF and trim DAC changes of the same day, then took 1647 s (27
+  minutes): 1476 s for the rows of blurt.toml, in which the trim bench is the largest share, and
+  158 s for the faults.
 
 Bias, trim DAC and the small blocks
 -----------------------------------

@@ -100,32 +100,31 @@ through scripts/rho_dc.py over the last 10 cycles. The bench prints rho_model, r
 rho_error, and exits non-zero when any simulation or measurement fails. The row
 model_rho_200m_10M holds rho_error to 0.02 at every corner.
 
-It took 278 s to 308 s a corner, two corners at a time, in the run below: 44 s to 52 s for the
-block deck, 25 s for the comparator deck, under a second for the model and 209 s to 231 s for
-the whole circuit.
+In the CI run of 62b1cc2 it took 206 s (ff_cold) to 332 s (tt) a corner on a loaded machine, set
+by the whole circuit, with the block and comparator decks beside it.
 
 Agreement and records
 ---------------------
 
-The figures below come from `signoff sim signoff/blurt.toml model --corner
-tt,ss_hot,ss_cold,ff_cold -j 2`, with blurt_core extracted and every other block schematic,
-followed by scripts/model_records.py on its runs (the two steps of `make model-records`). The
-agreement row is met at every corner with a margin of at least 0.012.
+The figures below come from the model bench's runs in the CI run of 62b1cc2, with blurt_core
+extracted and every other block schematic, followed by scripts/model_records.py on those runs
+(`make model-records` makes the same runs itself). The agreement row is met at every corner with
+a margin of at least 0.009.
 
 We note these points about the records.
 
-* At 200 mV the model is within 0.008 of the whole circuit. It reads low at tt and the cold
+* At 200 mV the model is within 0.011 of the whole circuit. It reads low at tt and the cold
   corners and high at ss_hot.
 * Below 50 mV at 10 MHz the model's ratio falls quickly, to 0.66 (ss_hot) to 0.99 (ff_cold) at
-  20 mV. The stretch bench of the whole circuit gave 0.60 (ss_hot) to 0.94 there in the CI run of
-  commit 104bb57, so the model is a rough record at small amplitudes. Its crossing charge is
+  20 mV. The stretch bench of the whole circuit gave 0.61 (ss_hot) to 0.95 there in the CI run of
+  62b1cc2, so the model is a rough record at small amplitudes. Its crossing charge is
   measured at one amplitude and frequency, and does not follow how the crossing changes with
   the slope of the signal. At 5 mV and 10 mV the offset of gmS, which shows at XP while neither
   steering device conducts, is a large share of the mean, so those ratios do not fall
   monotonically.
 * The rows of the specification that the records touch are met at 200 mV and 10 MHz and at
   20 mV and 2 MHz at every corner. The stretch figure at 20 mV and 10 MHz (at least 0.95) is
-  missed by the model at tt and ss_hot.
+  missed by the model at tt, ss_hot and ss_cold.
 * At 350 mV and 10 MHz every corner falls below 0.93, from the compression of both gm stages.
   That point lies beyond the ±220 mV of the fitted DC curves, so the tanh shapes are
   extrapolated there.

@@ -29,8 +29,8 @@ tail and sinks. The layout notes are in layout/README.md.
 
 ## Results
 
-The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 5ce2ea1
-on 2026-12-25. In that run blurt_core is its extracted layout (capacitance only) in every
+The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 62b1cc2
+on 2026-12-26. In that run blurt_core is its extracted layout (capacitance only) in every
 bench, and every other block is its schematic. The offset rows are over the 20 fixed-seed
 mismatch samples at tt, and every other row is at tt, ss_hot, ss_cold and ff_cold with nominal
 matching. signoff/pending lists every row that is not met and every part not built yet. The
@@ -38,21 +38,21 @@ datasheet (doc/datasheet.rst) gives each figure per corner.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| rho_200m_10M | 0.93 to 1.05 | 1.003 to 1.012 | extracted core | met |
-| core_rho_200m_10M (blurt_core.toml) | 0.93 to 1.05 | 1.003 to 1.012 | extracted core | met |
-| rho_20m_2M | at least 0.90 | 0.975 to 1.135 | extracted core | met |
-| rho_20m_10M_stretch | at least 0.95 (stretch) | 0.603 to 0.946 | extracted core | missed, gates nothing |
-| offset_residual_a | within 1.5 mV | -0.51 to +0.43 mV | extracted core | met |
-| offset_residual_b | within 1.5 mV | -0.67 to +0.36 mV | extracted core | met |
-| offset_precal_a, _b | reported (sigma) | 4.28 mV, 3.44 mV | extracted core | reported |
-| trim_step | at most 0.8 mV | 0.7963 to 0.7998 mV | extracted core | met |
-| trim_range | at least 25 mV | 25.007 to 25.057 mV | extracted core | met |
-| noise_1M | at most 30 nV/rtHz | 29.59 nV/rtHz | extracted core | met |
+| rho_200m_10M | 0.93 to 1.05 | 1.006 to 1.014 | extracted core | met |
+| core_rho_200m_10M (blurt_core.toml) | 0.93 to 1.05 | 1.006 to 1.014 | extracted core | met |
+| rho_20m_2M | at least 0.90 | 0.984 to 1.158 | extracted core | met |
+| rho_20m_10M_stretch | at least 0.95 (stretch) | 0.612 to 0.949 | extracted core | missed, gates nothing |
+| offset_residual_a | within 1.5 mV | -0.70 to +0.49 mV | extracted core | met |
+| offset_residual_b | within 1.5 mV | -0.64 to +0.46 mV | extracted core | met |
+| offset_precal_a, _b | reported (sigma) | 4.22 mV, 3.35 mV | extracted core | reported |
+| trim_step | at most 0.8 mV | 0.7965 to 0.7999 mV | extracted core | met |
+| trim_range | at least 25 mV | 25.007 to 25.058 mV | extracted core | met |
+| noise_1M | at most 30 nV/rtHz | 26.21 nV/rtHz | extracted core | met |
 | cal_cycles | at most 96 | 87 | extracted core | met |
 | power_tt | at most 4 mW | 3.67 mW | extracted core | met |
 | bias_startup | at most 10 us | 1.39 to 1.92 us | schematic | met |
 | bias_loop_gain | at most 0.9 | 0.589 to 0.602 | schematic | met |
-| model_rho_200m_10M | within 0.02 | 0.0014 to 0.0074 | model against the extracted core | met |
+| model_rho_200m_10M | within 0.02 | 0.0025 to 0.0109 | model against the extracted core | met |
 | fsm_bench, fsm_reset | 0 | 0 failures in 226 checks, 0 unknowns in 481 samples | RTL around the model, Icarus | met |
 | flow_* | slack at least 0, no violations | setup 78.3 / 79.2 ns, hold 0.388 / 0.132 ns (slow / fast), 0 violations | routed logic, the flow's own extraction | met |
 
@@ -60,23 +60,26 @@ The project's own rows, from the same run:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| state_a_offset_nominal, state_b_offset_nominal | within 1.5 mV | -0.33 to +0.43 mV | met |
-| g1g2_band | 1.03 to 1.28 | 1.118 to 1.172 | met |
-| m_headroom | at least 100 mV | 125 to 311 mV | met |
+| state_a_offset_nominal, state_b_offset_nominal | within 1.5 mV | -0.55 to +0.63 mV | met |
+| model_agreement_ss_hot | within 0.02 | 0.0071 | met |
+| g1g2_band | 1.03 to 1.28 | 1.120 to 1.173 | met |
+| m_headroom | at least 100 mV | 229 to 355 mV | met |
+| gms_headroom | at least 100 mV | 117 to 171 mV | met |
 | sink_headroom | at least 100 mV | 24 mV at ss_hot, 161 to 362 mV elsewhere | missed at ss_hot |
 | req_curvature | within 0.5% | -0.61% (ss_cold) to +0.55% (tt) | missed at tt and ss_cold |
 | steer_rest_current | at most 100 nA | 0.7 to 3.1 nA | met |
 | idle_at_peak | at most 100 nA | 0.1 to 57.5 nA | met |
 | idle_output_null_shift | within 23 nA | -8.4 to -5.8 nA | met |
+| noise_1M_end_codes | at most 30 nV/rtHz | 26.88 nV/rtHz at ss_hot | met |
 | shifter and comparator excursions beyond a rail | at most 100 mV | 32 to 66 mV | met |
-| ref_settle | at most 100 us | 16.7 to 84.1 us | met |
+| ref_settle | at most 100 us | 21.2 to 82.4 us | met |
 
 That run ended SIGNOFF OPEN for blurt.toml (only the two missed project rows above fail, both
-on the pending list) and SIGNOFF PASS for blurt_core.toml, and took 2387 s (40 minutes) on 8
-cores against the 30 that CI aims at: 31 minutes for the rows of blurt.toml and 8.4 for its
-three planted faults. core_blk prints G1, G2, the dead band and Req at every corner. The design
-notes give the trim DAC's corners and mismatch, the crossing-corner record, the calibration
-testbench and the routed logic. The model notes give the model's agreement with the whole
+on the pending list) and SIGNOFF PASS for blurt_core.toml, and took 1647 s (27 minutes) on 8
+cores: 25 minutes for the rows of blurt.toml and 2.6 for its three planted faults.
+core_blk prints G1, G2, the dead band and Req at every corner. The design notes give the trim
+DAC's corners and mismatch, the crossing-corner record, the calibration testbench, the routed
+logic and the whole-circuit benches. The model notes give the model's agreement with the whole
 circuit at every corner and its records.
 
 ## Set-up on a fresh machine
@@ -87,7 +90,7 @@ sign-off command that judges every row. Only a last line of SIGNOFF PASS from `s
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the whole rectifier at tt after its own calibration, printing the DC transfer ratio at
-200 mV and 10 MHz (about three minutes):
+200 mV and 10 MHz (about two minutes):
 
     make && signoff sim signoff/blurt.toml rect_200m --corner tt
 
@@ -107,6 +110,7 @@ configuration in `signoff/`:
 | scripts/rho_dc.py | DC transfer ratio from a waveform, the post script of the rect benches |
 | model/ | real-number model of the analog path, its rho testbench, and its parameters per corner |
 | scripts/model_bench.py | the model bench: block decks, the model and the whole circuit at one corner |
+| scripts/trim_bench.py | the trim bench: both DACs' code sweeps side by side at one corner |
 | scripts/model_records.py | model records over amplitude, frequency and offsets (`make model-records`) |
 | signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
 | layout/ | Magic scripts of the drawn cells, with the layout notes |
