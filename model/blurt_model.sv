@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module blurt_model #(
-    // defaults are the tt figures of params_tt.svh
+    // defaults are the tt figures of the model bench at 59cae9b (params_tt.svh holds the latest)
     parameter real gmF         = 322.8e-6,  // input to z, S
     parameter real Req         = 5313.4,    // small-signal resistance at M, Ohm
     parameter real gmS         = 205.3e-6,  // MREF - M to XP, S
