@@ -85,7 +85,8 @@ circuit at every corner and its records.
 ## Set-up on a fresh machine
 
 The project needs the machine's EDA set-up: ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, Icarus Verilog 13 for the calibration logic in d_cosim, and `signoff`, the
+`$PDK_ROOT`, Icarus Verilog 13 for the calibration logic in d_cosim, a `python3` with NumPy and
+pytest for the tests and the benches' scripts (`.ci/run` installs Debian's), and `signoff`, the
 sign-off command that judges every row. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
