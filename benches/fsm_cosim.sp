@@ -1,17 +1,12 @@
 BLURT calibration FSM in d_cosim with a stand-in comparator
 
 .include $ROOT/benches/cosim/blurt_cal.spice
+.include $ROOT/benches/include/clock.spice
 
-.param period=100n
 .param target_a=45
 .param target_b=18
 
-* CLOCK AND RESET
-* The clock is digital, as in the rig, with its first rising edge at 25 ns.
-vclkc clkc 0 0.5
-aclk clkc clk clock
-.model clock d_osc(cntl_array=[0 1] freq_array=[{1/period} {1/period}] duty_cycle=0.5 init_phase=90
-+ rise_delay=1p fall_delay=1p)
+* RESET
 * Icarus sees no edge on a reset that is low from time zero, so the outputs would stay
 * undriven until the first clock edge. Reset is asserted at 2 ns to use the asynchronous path.
 vrst rstn 0 pwl(0 {vddd} 2n {vddd} 2.2n 0 1u 0 1.0002u {vddd})
@@ -56,7 +51,7 @@ cw_done done 0 20f
 
 * FIGURES
 .meas tran t_done when v(done)={vddd/2} rise=1
-.meas tran cycles param='floor((t_done-1u-25n)/period)'
+.meas tran cycles param='floor((t_done-1u-tclk0)/tclk)'
 .meas tran code_a find v(code_a) at=9.9u
 .meas tran code_b find v(code_b) at=9.9u
 .meas tran cal_reset find v(cal) at=10n

@@ -6,6 +6,8 @@ BLURT calibration, and the input-referred offset in each steering state before a
 .include $ROOT/benches/include/clock.spice
 .csparam vdddc = {vddd}
 .csparam trelc = {trel}
+.csparam tclkc = {tclk}
+.csparam tclk0c = {tclk0}
 
 * FSM
 xfsm clk rstn comp ta0_f ta1_f ta2_f ta3_f ta4_f ta5_f tb0_f tb1_f tb2_f tb3_f tb4_f tb5_f
@@ -78,8 +80,8 @@ meas tran t_done when v(done)=0.6 rise=1
 
 * CYCLES
 * clock periods from the first rising edge after reset release to the edge that raises done
-let t_edge0 = 25n + 100n*ceil((trelc - 25n)/100n)
-let cycles = floor((t_done - t_edge0)/100n + 0.5)
+let t_edge0 = tclk0c + tclkc*ceil((trelc - tclk0c)/tclkc)
+let cycles = floor((t_done - t_edge0)/tclkc + 0.5)
 
 * FOUND CODES
 foreach bit ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
