@@ -536,11 +536,14 @@ The 10 MHz clock drives the calibration logic alone, which runs in Icarus, so th
 to the FSM as a digital clock (d_osc). Every FSM output still reaches the level shifters with
 200 ps edges through 50 Ohm. As an analog pulse, each of its four corners a cycle restarted the
 time step where no analog node moved. The offset deck at tt took 9,928 time points with the
-analog clock and 6,384 with the digital one, with the same codes and residuals within 1 uV.
+analog clock and 6,384 with the digital one, with the same codes and residuals within 1 uV
+(ngspice runs of the deck written by signoff for 763f780, with rusage, schematic blocks and the
+extracted core, outside CI).
 
 The time step is capped at 2 ns while a 10 MHz sine is applied, because 4 ns moved rho at
 200 mV by 0.7% at tt. The 2 MHz sine of rect_20m and the slow ramps of the offset deck run at
-10 ns (rho at 20 mV moved by 0.004%).
+10 ns (rho at 20 mV moved by 0.004%). Both figures come from `signoff sim` runs at tt on the
+benches as committed in 763f780, extracted core, outside CI.
 
 The cal and offset benches run the same deck (benches/offset.sp). cal runs it at the four
 corners for the cycle count and the residuals at nominal matching, and offset over the 20

@@ -192,7 +192,7 @@ Benches and tools
 - **CI time.** The clean-clone run of 5ce2ea1 took 40 minutes against 30: 31 for the rows of
   blurt.toml and 8.4 for its planted faults, because the fault on the input switch reran the
   model bench (a whole-circuit run each) at four corners after the rows. rusage of rect_200m at
-  tt showed 128 of 169 s in device evaluation over 14,918 time points, about 125 a clock cycle
+  tt (that run's deck, rerun alone) showed 128 of 169 s in device evaluation over 14,918 time points, about 125 a clock cycle
   during the search: some 60 at the FSM's output edges, 20 more at the clock's own corners where
   no analog node moved, and the rest at the 2 ns cap. Fixes: reset released at 0.5 us instead of
   2 us; the clock given to the FSM as a digital clock (design notes); a 10 ns cap for the 2 MHz
@@ -200,12 +200,13 @@ Benches and tools
   cal runs; five points a code in the trim bench where there were thirteen, and its two DACs
   swept side by side (scripts/trim_bench.py); the model bench's
   circuit run alongside its block decks; and the fault judged by the model row at ss_hot alone.
-  At tt, rect_200m then took 10,086 time points and read rho 1.011854 (1.011762 before),
+  In `signoff sim` runs at tt outside CI (extracted core), rect_200m then took 10,086 time
+  points and read rho 1.011854 (1.011762 in the CI run of 5ce2ea1),
   rect_20m read 1.076229 (1.076270), the cal run gave the same codes and residuals within
   1 uV, and the trim bench the same step and range within 0.01 uV. The clean-clone run of
   62b1cc2, with the gmS, VBF and trim DAC changes of the same day, then took 1647 s (27
   minutes): 1476 s for the rows of blurt.toml, in which the trim bench is the largest share, and
-  158 s for the faults.
+  158 s for the faults. The runs of f26ca11 and a8026de took 1598 s and 1521 s.
 
 Bias, trim DAC and the small blocks
 -----------------------------------
