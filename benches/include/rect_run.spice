@@ -4,6 +4,8 @@
 .csparam tstop = {tstop}
 .csparam tfrom = {tstop-1u}
 .csparam tmax = {tmax}
+.csparam tbias0 = {trel-0.2u}
+.csparam tbias1 = {trel-0.05u}
 
 .control
 save v(vdd) v(pinp) v(pinn) v(voutp) v(voutn) v(vref) v(done) i(vdd) i(vddd)
@@ -20,7 +22,7 @@ end
 * The deck's tmax is 2 ns at 10 MHz, where 4 ns already moved rho by 0.7%, and 10 ns at 2 MHz,
 * where it moved rho by 0.004% and halved the run.
 tran 2n $&tstop 0 $&tmax
-meas tran idd_reset avg i(vdd) from=0.3u to=0.45u
+meas tran idd_reset avg i(vdd) from=$&tbias0 to=$&tbias1
 let bias_ua = 0
 let bias_ua = -idd_reset*1e6
 if bias_ua < 300
