@@ -1,44 +1,31 @@
-settling of the filtered references after a supply ramp
+settling of the filtered references after a power-up from zero
 
-* SUPPLY RAMP
-* The ramp starts at 0.1 us and ends at 1.1 us.
-vsup vsup 0 pwl(0 0 0.1u 0 1.1u {vdd})
-rsup vsup vdd 10
+* VDD, VDDD and VREF rise together from zero in 1 us, with no initial condition, and the
+* control lines rise with VDDD to their levels in operation: input connected, load on and both
+* trims at the mid code.
+.param tramp=1u rst=0 codea=32 codeb=32
+.param famp=0 fsig=1meg tsig=1
 
-* The tighter tolerance keeps the solver going on vdd part-way up the ramp at ff_cold, where it
-* stopped with a step too small.
-.option reltol=1e-4
+* With reltol 1e-4 the solver stopped on VREF part-way up the ramp (powerup bench).
+.option reltol=1e-5
 
-* REFERENCE AND INPUT
-vrefs vrefs 0 1.65
-rref vrefs vref 100
-cref vref 0 100p
-rinp vref pinp 500
-rinn vref pinn 500
-
-* ANALOG BLOCKS
-* Both trims sit at their mid code, the input is connected and the load is on.
-xbias vdd 0 vbp vbpc vbn vbnc blurt_bias
-xinsw vdd 0 pinp pinn inp inn vref 0 blurt_insw
-xcore vdd 0 inp inn trz trzc z zc m mref g1 g2 vgn vgp lpg lpu vbf vpc blurt_core
-xcaux vdd 0 trz trzc z zc mref 0 0 0 g1 g2 vgn vgp lpg lpu vbf vpc vbp vbpc vbn vbnc blurt_coreaux
-xgms vdd 0 m mref xp xn vbp vbpc vbn vbnc blurt_gms
-xload 0 xp xn vref 0 0 blurt_load
-xtrima vdd 0 vref trz 0 0 0 0 0 vdd vbp vbpc vbn vbnc blurt_trimdac
-xtrimb vdd 0 vref trzc 0 0 0 0 0 vdd vbp vbpc vbn vbnc blurt_trimdac
-cwxp xp 0 100f
+.include $ROOT/benches/include/ramp.spice
+.include $ROOT/benches/include/top.spice
+.include $ROOT/benches/include/lines.spice
 
 .control
 set num_threads=1
+save v(voutp) v(vref)
 tran 10n 160u 0 10n
 
 * SETTLING
-* The time after which XP stays within 0.1 mV of its final value, about 0.1 mV at the input.
-let e = v(xp) - v(vref)
+* The time after the ramp from which VOUTP stays within 0.1 mV of its final value, about
+* 0.1 mV at the input.
+let e = v(voutp) - v(vref)
 meas tran e_end avg e from=155u to=160u
 let d = abs(e - e_end)
 meas tran t_last when d=0.1m cross=last
-let settle_us = t_last*1e6 - 1.1
+let settle_us = t_last*1e6 - 1
 print settle_us
 .endc
 .end

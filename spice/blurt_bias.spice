@@ -45,8 +45,11 @@ xmn6 n6s VBN VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 * START-UP
 * With no bias current the sense node is pulled up and both PMOS gate rails
 * are pulled down. Running, the unit sink holds the sense node near VSS.
+* The sense sink is cascoded from VBNC like xmn1, so that it reads the unit
+* current. With the cascodes starved, VBN can float high while none flows.
 xms4 nsu VBNC VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; weak pull-up
-xms3 nsu VBN VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; unit sense sink
+xms3c nsu VBNC ns3 VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; unit cascode
+xms3 ns3 VBN VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; unit sense sink
 xms1 VBP nsu VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms2 VBPC nsu VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -61,6 +64,7 @@ cw_nx nx VSS 5f
 cw_ny ny VSS 5f
 cw_n6s n6s VSS 3f
 cw_nsu nsu VSS 3f
+cw_ns3 ns3 VSS 3f
 .ends blurt_bias_core
 
 .subckt blurt_bias VDD VSS VBP VBPC VBN VBNC
