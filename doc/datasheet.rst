@@ -93,9 +93,11 @@ Condition         tt         ss_hot     ss_cold    ff_cold    Limit
 ================= ========== ========== ========== ========== ==================
 
 All three are extracted, from the CI run of 62b1cc2. The 20 mV, 10 MHz row is a stretch goal
-and gates nothing. The small-signal gain G1·G2 (core_blk, extracted) is 1.126 (tt), 1.120
-(ss_hot), 1.173 (ss_cold) and 1.148 (ff_cold); both input pairs compress, so the chord gain at
-200 mV is 0.88 to 0.96 of it.
+and gates nothing. After a power-up from zero in 2 us, with reset released 100 us later and the
+logic's own calibration, ρDC at 200 mV and 10 MHz is 1.0066 at ss_cold (rect_powerup,
+extracted core, `signoff sim` run of 88a7887). The small-signal gain G1·G2 (core_blk,
+extracted) is 1.126 (tt), 1.120 (ss_hot), 1.173 (ss_cold) and 1.148 (ff_cold); both input pairs
+compress, so the chord gain at 200 mV is 0.88 to 0.96 of it.
 
 Offsets before and after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -163,19 +165,24 @@ Calibration time               87 cycles of 10 MHz at every corner        at mos
 Input-referred noise at 1 MHz  26.21 nV/rtHz at ss_hot, mid code          at most 30
 Noise at the end codes         26.88 nV/rtHz at ss_hot, worst of four      at most 30
 Supply power                   3.67 mW at tt, 3.3 V, 27 C                 at most 4 mW
-Bias start-up                  1.39 (ff_cold) to 1.92 us (ss_hot)         at most 10 us
+Bias start-up, bias alone      1.40 (ff_cold) to 1.94 us (ss_hot)         at most 10 us
+Bias start-up from zero        3.65 (ff_cold) to 6.35 us (ss_hot)         at most 10 us
 Bias loop gain                 0.589 to 0.602                             at most 0.9
-Reference settling             21.2 (ff_cold) to 82.4 us (ss_hot)         at most 100 us
+Reference settling             21.3 (ff_cold) to 81.0 us (ss_hot)         at most 100 us
 ============================== ========================================== ================
 
 The noise figure is a .noise estimate with the steering held in state A and both trims at the
 mid code, and at codes 0 and 63 of each DAC in its own state with the input at the code's null,
 because ngspice has no periodic noise analysis and its devices are silent in a
 transient. The power is the larger of the calibration and the normal operation with a 200 mV,
-10 MHz input, from a transient. The reference settling is the time after the supply ramp until
-the output rests within 0.1 mV, so reset must be released later than that. All are from the
-CI run of 62b1cc2 (noise, calibration and power with the extracted core, bias on its
-schematic).
+10 MHz input, from a transient. The bias start-up from zero is the worst of four power-ups of
+the analog top, with VDD, VDDD and VREF rising together in 1.5, 2 and 2.5 us with the logic in
+reset and in 1 us with the lines as after a calibration. The reference settling is the time
+after a 1 us power-up from zero until the output rests within 0.1 mV, so reset must be
+released later than that. Noise, calibration, power and the loop gain are from the CI run of
+62b1cc2 (noise, calibration and power with the extracted core, bias on its schematic). Both
+start-up figures and the reference settling are from `signoff sim` runs of 88a7887 at the four
+corners (the bias alone on its schematic, the analog top with the extracted core).
 
 Model
 ~~~~~

@@ -94,6 +94,40 @@ pair brought the chord gain to 0.90 to 0.99 but the noise to 32.9 to 40.6 nV/rtH
 VBF and trim DAC capacitors were changed (failure notes, amplitude_gain). The pairs are
 therefore unchanged, and the rho rows include the compression.
 
+Bias and start-up
+-----------------
+
+The constant-gm beta multiplier (blurt_bias) sets a unit current through its rppd Rb of 7.59 uA
+at ss_cold, 10.01 uA at tt, 10.76 uA at ss_hot and 9.86 uA at ff_cold (startup), and its four
+rails VBP, VBPC, VBN and VBNC feed every block. Its start-up senses the unit current with a copy
+of the NMOS diode xmn1 and its cascode on the same gates. With no current a weak PMOS pull-up
+lifts the sense node, and two small NMOS pull VBP and VBPC down until the loop carries current.
+Running, the sense sink holds the node near VSS and the pull-up draws about 0.3 uA.
+
+The sense must be cascoded like xmn1. When the core's current collapses during a ramp, VBNC
+falls with it, the cascodes starve xmn1 and VBN is left floating high with no current. A sense
+sink on VBN alone reads that state as a running bias, which at ss_cold left the bias off after
+a power-up from zero (failure notes).
+
+=================================== ======= ======= ======= ======= =======
+Figure (us after the ramp)          tt      ss_hot  ss_cold ff_cold Bench
+=================================== ======= ======= ======= ======= =======
+Bias alone, 1 us ramp               1.68    1.94    1.78    1.40    startup
+Analog top, from zero, worst ramp   4.96    6.35    6.19    3.65    powerup
+References settled within 0.1 mV    36.4    81.0    43.7    21.3    settle
+=================================== ======= ======= ======= ======= =======
+
+The startup bench loads each rail of the bias alone with 100 unit gates. The powerup bench
+raises VDD, VDDD and VREF together from zero under the analog top with the extracted core, in
+1.5, 2 and 2.5 us with the lines held in reset and in 1 us with the lines as after a
+calibration, and gives the last time at which the unit current is more than 5% from its running
+value. The 1 us run with the lines as after a calibration is the slowest at every corner. The
+settle bench repeats that 1 us power-up with both trims at the mid code and the load on, and
+gives the time after which VOUTP stays within 0.1 mV of its final value. Reset may therefore be
+released 100 us after power-up. rect_powerup runs the whole circuit at ss_cold through a 2 us
+power-up, reset released at 100 us and the FSM's own calibration, and reads rho 1.0066 at 200 mV
+and 10 MHz.
+
 References and noise
 --------------------
 
@@ -164,13 +198,12 @@ nV/rtHz, of which the dp pass device itself gives 3.3. The idle trim moves the f
 than 0.1 nV/rtHz between codes 32 and 63.
 
 The pass devices of the core's reference filters are 0.5u/10u MOS held on, apart from the two in
-gmS described above. With 20 um of length
-they settled in 144 us at ss_hot, against the 100 us after which the reset may be released. At
-10 um they settle in 30 us at tt, 84 us at ss_hot, 40 us at ss_cold and 17 us at ff_cold after
-the supply ramp (settle bench, extracted core, CI run of 5ce2ea1), and the noise at ss_hot rose
-from 29.3 to 29.6 nV/rtHz. With the later gmS sizes ss_hot settles in 82 us (settle, extracted
-core). Whole-circuit benches start from a DC operating point with a DC
-supply, so the filters start settled there.
+gmS described above. With 20 um of length they settled in 144 us at ss_hot, against the 100 us
+after which the reset may be released, and 10 um raised the noise at ss_hot from 29.3 to 29.6
+nV/rtHz (settle and noise benches of 5ce2ea1, whose settle bench ramped VDD alone). Their
+settling after a power-up is given under the bias above. The whole-circuit benches other than
+rect_powerup start from a DC operating point with DC supplies, so the filters start settled
+there.
 
 Calibration
 -----------
@@ -531,6 +564,14 @@ share one rig (benches/include/rig.spice): DC supplies, the reference through 10
 input through 500 Ohm, 100 fF on each output, and the calibration FSM in d_cosim. They start from
 a DC operating point, assert reset at 2 ns and release it at 0.5 us. done rises 9.23 us into the
 run at every corner, and the input starts at 9.5 us.
+
+The power-up decks (powerup, settle and rect_powerup) take the same input, analog top and loads
+(benches/include/top.spice), with supplies and reference that rise from zero
+(benches/include/ramp.spice) and, where no FSM runs, control lines that rise with VDDD
+(benches/include/lines.spice). The FSM's output bridges drive their lines at full VDDD from time
+zero, so during the ramp of rect_powerup those lines lead VDDD. rect_powerup caps the step at
+10 ns through the reset and guides it with a breakpoint every 4 ns from 0.2 us before reset
+release (comment in the deck).
 
 The 10 MHz clock drives the calibration logic alone, which runs in Icarus, so the rig gives it
 to the FSM as a digital clock (d_osc). Every FSM output still reaches the level shifters with

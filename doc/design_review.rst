@@ -404,3 +404,21 @@ input switch, and it ran no whole calibration transient. It found these faults.
      - Notes corrected (0.26 to 0.50 V over the corners). The idle device does not conduct
        backwards at any corner.
      - core_blk row idle_at_peak at every corner.
+
+Power-up from zero
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - U1
+     - Powered up from zero at ss_cold, the bias stayed off and the part calibrated nothing.
+     - serious
+     - Fixed. The start-up sense sink is cascoded from VBNC.
+     - powerup_bias_settle at every corner, rho_200m_10M_powerup at ss_cold.

@@ -207,6 +207,16 @@ Benches and tools
   62b1cc2, with the gmS, VBF and trim DAC changes of the same day, then took 1647 s (27
   minutes): 1476 s for the rows of blurt.toml, in which the trim bench is the largest share, and
   158 s for the faults. The runs of f26ca11 and a8026de took 1598 s and 1521 s.
+- **Power-up decks.** With reltol 1e-4 the solver stopped on VREF part-way up the ramp
+  ('timestep too small') at every corner, and tighter abstol and vntol did not help.
+  reltol 1e-5 carries it through. The first powerup deck also read zero bias current at tt,
+  because alterparam and reset drop the save list, so the device current was no longer
+  recorded. Fix: reltol 1e-5 in the power-up decks, and a save after each reset.
+- **Whole-circuit power-up time.** rect_powerup holds reset for 100 us, and with the 2 ns step
+  cap of the rect decks it took 13.2 min at tt. Fix: a 10 ns cap and a breakpoint every 4 ns
+  from 0.2 us before reset release, about 7 min, with rho 1.0131 against 1.0136 at tt. The first
+  guide put a breakpoint on tstop, which repeated the last time point, and rho_dc.py rejected
+  the log.
 
 Bias, trim DAC and the small blocks
 -----------------------------------
@@ -215,6 +225,20 @@ Bias, trim DAC and the small blocks
   cascode rail resistors, giving 10.0 uA with the unit sinks at 0.415 V.
 - **Start-up current.** The start-up pull-up with its gate on VSS drew 1.1 uA in operation.
   Fix: gate on VBNC, about 0.3 uA.
+- **Bias off after a power-up from zero.** At ss_cold the analog top did not start when VDD,
+  VDDD and VREF rose together from zero with no initial condition. In the powerup bench the
+  bias unit carried 0.5 to 2.4 nA 20 us after each of its four ramps, rect_powerup found
+  4.3 uA of supply current before reset release and gave no ratio, and the settle bench as it
+  is now read 110.8 us (`signoff sim` at ss_cold, extracted core). tt, ss_hot and ff_cold started. Cause: VBNC is made from the core's own
+  current, so as that current collapsed the cascodes starved the diode xmn1 and VBN was left
+  high with no current. The start-up read VBN with an uncascoded sink, which at that level
+  outran the weak pull-up, so the sense node stayed low and VBP and VBPC were never pulled
+  down. No bench powered the analog top up from zero. The startup bench runs the bias alone,
+  which starts at every corner, and the settle bench then ramped VDD alone with VREF and the
+  lines static. Fix: the sense sink has a cascode on VBNC like xmn1, so it reads the unit
+  current whatever VBN is. The top then settles 3.65 to 6.35 us after the ramp and
+  rect_powerup reads 1.0066 at ss_cold. The bias alone starts in 1.40 to 1.94 us, against
+  1.39 to 1.92 us before. The settle bench now powers the analog top up from zero as well.
 - **Trim LSB over corners.** A 0.8 um NMOS replica had 6% (27 C) to 17% (-40 C) more gm per
   current than the core's devices, and the LSB spread by 4%. Fix: a one-fifth PMOS replica of
   the PMOS input pair, 0.796 to 0.805 mV over the corners in the block bench.

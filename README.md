@@ -30,8 +30,10 @@ tail and sinks. The layout notes are in layout/README.md.
 ## Results
 
 The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 62b1cc2
-on 2026-12-26. In that run blurt_core is its extracted layout (capacitance only) in every
-bench, and every other block is its schematic. The offset rows are over the 20 fixed-seed
+on 2026-12-26, except bias_startup, ref_settle and the two power-up rows, which come from
+`signoff sim` runs of 88a7887 after the bias start-up and the settle bench changed. In those
+runs blurt_core is its extracted layout (capacitance only) in every bench, and every other block
+is its schematic. The offset rows are over the 20 fixed-seed
 mismatch samples at tt, and every other row is at tt, ss_hot, ss_cold and ff_cold with nominal
 matching. signoff/pending lists every row that is not met and every part not built yet. The
 datasheet (doc/datasheet.rst) gives each figure per corner.
@@ -50,7 +52,7 @@ datasheet (doc/datasheet.rst) gives each figure per corner.
 | noise_1M | at most 30 nV/rtHz | 26.21 nV/rtHz | extracted core | met |
 | cal_cycles | at most 96 | 87 | extracted core | met |
 | power_tt | at most 4 mW | 3.67 mW | extracted core | met |
-| bias_startup | at most 10 us | 1.39 to 1.92 us | schematic | met |
+| bias_startup | at most 10 us | 1.40 to 1.94 us | schematic | met |
 | bias_loop_gain | at most 0.9 | 0.589 to 0.602 | schematic | met |
 | model_rho_200m_10M | within 0.02 | 0.0025 to 0.0109 | model against the extracted core | met |
 | fsm_bench, fsm_reset | 0 | 0 failures in 226 checks, 0 unknowns in 481 samples | RTL around the model, Icarus | met |
@@ -72,7 +74,9 @@ The project's own rows, from the same run:
 | idle_output_null_shift | within 23 nA | -8.4 to -5.8 nA | met |
 | noise_1M_end_codes | at most 30 nV/rtHz | 26.88 nV/rtHz at ss_hot | met |
 | shifter and comparator excursions beyond a rail | at most 100 mV | 32 to 66 mV | met |
-| ref_settle | at most 100 us | 21.2 to 82.4 us | met |
+| ref_settle | at most 100 us | 21.3 to 81.0 us | met |
+| powerup_bias_settle | at most 10 us | 3.65 to 6.35 us | met |
+| rho_200m_10M_powerup (ss_cold) | 0.93 to 1.05 | 1.0066 | met |
 
 That run ended SIGNOFF OPEN for blurt.toml (only the two missed project rows above fail, both
 on the pending list) and SIGNOFF PASS for blurt_core.toml, and took 1647 s (27 minutes) on 8
