@@ -2,7 +2,7 @@ BLURT analog top, bias start-up on a power-up from zero
 
 * VDD, VDDD and VREF rise together from zero in tramp, with no initial condition, and the
 * control lines rise with VDDD (lines.spice). Three runs hold the lines in reset (both codes 32)
-* and one holds them as after a calibration, with the codes 45 and 18 that it finds at tt.
+* and one holds them as after a calibration, with the code 34 that both searches find at tt.
 .param tramp=1.5u rst=1 codea=32 codeb=32
 .param famp=0 fsig=1meg tsig=1
 
@@ -29,9 +29,9 @@ let states[1] = 1
 let states[2] = 1
 let states[3] = 0
 let codesa = vector(4) + 32
-let codesa[3] = 45
+let codesa[3] = 34
 let codesb = vector(4) + 32
-let codesb[3] = 18
+let codesb[3] = 34
 
 * SETTLING AFTER EACH RAMP
 * The running value is the mean over the last microsecond, 20 us after the ramp. A bias unit
