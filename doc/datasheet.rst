@@ -31,7 +31,8 @@ VSS         ground    common ground and substrate
 VREF        input     mid-rail reference, 1.65 V, from a source of at most 100 Ohm
 PINP, PINN  input     differential input, common mode at VREF
 VOUTP       output    rectified output, VREF + G1·G2·mean(abs(vin)) across RL and CAVG
-VOUTN       output    complementary output, VREF - G1·G2·mean(abs(vin))
+VOUTN       output    complementary output, not trimmed by the calibration, so ρDC holds on
+                      VOUTP only
 CLK         input     calibration clock, 10 MHz, VDDD levels
 RSTN        input     active-low reset of the calibration logic, VDDD levels
 DONE        output    high once both trim codes are held, VDDD levels
@@ -118,6 +119,11 @@ State B, after calibration      -0.64 to +0.46 mV                 -0.55 to +0.19
 At nominal matching the searches end on codes 34 (tt), 35 (ss_hot, ff_cold) and 33 (ss_cold)
 in both states. The nominal figures come from the cal bench, which runs the offset deck at the
 four corners. All figures are from the CI run of 62b1cc2.
+
+The residual offsets hold at the temperature and supply at which the calibration ran, because
+each is read at the corner of its own calibration. The codes are held after DONE, so the offset
+moves with temperature and supply from there on, and a reset repeats the calibration at the
+present conditions.
 
 Trim and comparator
 ~~~~~~~~~~~~~~~~~~~
@@ -237,9 +243,11 @@ The drawn core, blurt_core (132.0 um by 136.8 um):
 Open items
 ----------
 
-These figures are missed and are listed in the project's pending list with their attempts in
-the failure notes: two of the project's own rows on the core (sink headroom at ss_hot, 24 mV
-against 100, and Req's curvature, -0.61% to +0.55% against 0.5%), the same sinks at ff, 105 C
-and 3.0 V, and the stretch row at 20 mV and 10 MHz. Two findings of the design review also stay
-open after their attempts: G1 is not a ratio of devices alone, and the gain falls with
-amplitude as both input pairs compress (G1·G2 and the 200 mV figures above include both).
+These figures are missed and are listed in the project's pending list with their attempts in the
+failure notes: two of the project's own rows on the core (sink headroom at ss_hot, 24 mV against
+100, and Req's curvature, -0.61% to +0.55% against 0.5%), the same sinks at ff, 105 C and 3.0 V,
+and the stretch row at 20 mV and 10 MHz. At ff, 105 C and 3.0 V with slow passives the main row
+fails as well, since ρDC at 200 mV and 10 MHz falls below its 0.93 limit after calibration. Two
+findings of the design review also stay open after their attempts: G1 is not a ratio of devices
+alone, and the gain falls with amplitude as both input pairs compress (G1·G2 and the 200 mV
+figures above include both).

@@ -405,8 +405,8 @@ input switch, and it ran no whole calibration transient. It found these faults.
        backwards at any corner.
      - core_blk row idle_at_peak at every corner.
 
-Power-up from zero
-------------------
+Later findings
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -422,3 +422,9 @@ Power-up from zero
      - serious
      - Fixed. The start-up sense sink is cascoded from VBNC.
      - powerup_bias_settle at every corner, rho_200m_10M_powerup at ss_cold.
+   * - D1
+     - The datasheet gave VOUTN as the calibrated complement, let the residual offsets read as
+       holding over temperature, and listed ff, 105 C, 3.0 V as headroom only.
+     - moderate
+     - Corrected in the datasheet and the pending list.
+     - crossing_ff_hot stays listed.
