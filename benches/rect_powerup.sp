@@ -13,8 +13,9 @@ vrst rstn 0 pwl(0 {vddd} 2n {vddd} 2.2n 0 {trel} 0 {trel+200p} {vddd})
 * A 2 ns cap over the 100 us of reset doubled the run. The cap is 10 ns, as in the power-up
 * bench, and from 0.2 us before reset release this source sets a breakpoint every 4 ns, after
 * each of which ngspice restarts the step at a tenth of the spacing. At tt rho read 1.0131,
-* against 1.0136 with a 2 ns cap throughout. The guide starts 1 ns late so that no breakpoint
-* falls on tstop, which would repeat the last time point.
+* against 1.0136 with a 2 ns cap throughout. With a 25 ns cap the solver stopped on the ramp at
+* tt. The guide starts 1 ns late so that no breakpoint falls on tstop, which would repeat the
+* last time point.
 .param tguide={trel-0.199u}
 vguide guide 0 pwl(0 0 {tguide} 0 {tguide+4n} 1 {tguide+8n} 0 r={tguide})
 rguide guide 0 1meg

@@ -96,7 +96,7 @@ Condition         tt         ss_hot     ss_cold    ff_cold    Limit
 All three are extracted, from the CI run of 62b1cc2. The 20 mV, 10 MHz row is a stretch goal
 and gates nothing. After a power-up from zero in 2 us, with reset released 100 us later and the
 logic's own calibration, ρDC at 200 mV and 10 MHz is 1.0066 at ss_cold (rect_powerup,
-extracted core, `signoff sim` run of 88a7887). The small-signal gain G1·G2 (core_blk,
+extracted core, CI run of 9b4dec3). The small-signal gain G1·G2 (core_blk,
 extracted) is 1.126 (tt), 1.120 (ss_hot), 1.173 (ss_cold) and 1.148 (ff_cold); both input pairs
 compress, so the chord gain at 200 mV is 0.88 to 0.96 of it.
 
@@ -110,15 +110,15 @@ pre-calibration figure is the null at the mid code (32) of both trims.
 =============================== ================================= ==================== =========
 Figure                          20 mismatch samples at tt         Nominal, 4 corners   Limit
 =============================== ================================= ==================== =========
-State A, before calibration     -4.10 to +8.25 mV, sigma 4.22 mV  +1.78 to +2.88 mV
-State B, before calibration     -7.37 to +3.37 mV, sigma 3.35 mV  -2.95 to -2.15 mV
-State A, after calibration      -0.70 to +0.49 mV                 -0.23 to +0.63 mV    ±1.5 mV
-State B, after calibration      -0.64 to +0.46 mV                 -0.55 to +0.19 mV    ±1.5 mV
+State A, before calibration     -4.65 to +7.16 mV, sigma 3.53 mV  +1.78 to +2.88 mV
+State B, before calibration     -9.31 to +5.25 mV, sigma 3.77 mV  -2.95 to -2.15 mV
+State A, after calibration      -0.83 to +0.91 mV                 -0.23 to +0.63 mV    ±1.5 mV
+State B, after calibration      -0.80 to +0.52 mV                 -0.55 to +0.19 mV    ±1.5 mV
 =============================== ================================= ==================== =========
 
 At nominal matching the searches end on codes 34 (tt), 35 (ss_hot, ff_cold) and 33 (ss_cold)
 in both states. The nominal figures come from the cal bench, which runs the offset deck at the
-four corners. All figures are from the CI run of 62b1cc2.
+four corners. All figures are from the CI run of 9b4dec3.
 
 The residual offsets hold at the temperature and supply at which the calibration ran, because
 each is read at the corner of its own calibration. The codes are held after DONE, so the offset
@@ -187,8 +187,8 @@ reset and in 1 us with the lines as after a calibration. The reference settling 
 after a 1 us power-up from zero until the output rests within 0.1 mV, so reset must be
 released later than that. Noise, calibration, power and the loop gain are from the CI run of
 62b1cc2 (noise, calibration and power with the extracted core, bias on its schematic). Both
-start-up figures and the reference settling are from `signoff sim` runs of 88a7887 at the four
-corners (the bias alone on its schematic, the analog top with the extracted core).
+start-up figures and the reference settling are from the CI run of 9b4dec3 (the bias alone on
+its schematic, the analog top with the extracted core).
 
 Model
 ~~~~~

@@ -459,10 +459,10 @@ would add about 100 uA a DAC, which takes power_tt past 4 mW, and would still le
 in all, so we did not try it.
 
 What the trim must do under mismatch is null the offset, and that is judged by the offset rows
-over the 20 mismatch samples of the offset bench. In the CI run of 62b1cc2 the residuals are
--0.70 to +0.49 mV (state A) and -0.64 to +0.46 mV (state B) against 1.5 mV, with 4.22 and 3.35
+over the 20 mismatch samples of the offset bench. In the CI run of 9b4dec3 the residuals are
+-0.83 to +0.91 mV (state A) and -0.80 to +0.52 mV (state B) against 1.5 mV, with 3.53 and 3.77
 mV sigma before calibration. The rounding leaves at most half of the largest step, 0.47 mV in
-the worst sample above, and the smallest range, 23.44 mV, is 5.6 sigma of the offset before
+the worst sample above, and the smallest range, 23.44 mV, is 6.2 sigma of the offset before
 calibration.
 
 Crossing corners

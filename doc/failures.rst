@@ -216,7 +216,10 @@ Benches and tools
   cap of the rect decks it took 13.2 min at tt. Fix: a 10 ns cap and a breakpoint every 4 ns
   from 0.2 us before reset release, about 7 min, with rho 1.0131 against 1.0136 at tt. The first
   guide put a breakpoint on tstop, which repeated the last time point, and rho_dc.py rejected
-  the log.
+  the log. A 25 ns cap stopped the solver on the ramp at tt ('timestep too small'). The
+  clean-clone CI run of 9b4dec3 then took 2475 s, against 1647 s for 62b1cc2, because the
+  power-up rows came last among the rows and rect_powerup (473 s) started at 1751 s, after the
+  trim bench. Fix: the power-up rows and ref_settle come first among the project's rows.
 
 Bias, trim DAC and the small blocks
 -----------------------------------
@@ -239,6 +242,12 @@ Bias, trim DAC and the small blocks
   current whatever VBN is. The top then settles 3.65 to 6.35 us after the ramp and
   rect_powerup reads 1.0066 at ss_cold. The bias alone starts in 1.40 to 1.94 us, against
   1.39 to 1.92 us before. The settle bench now powers the analog top up from zero as well.
+  In the CI run of 9b4dec3 every figure at nominal matching held, but the 20 offset samples
+  moved (residuals -0.83 to +0.91 mV in state A and -0.80 to +0.52 mV in state B, sigma 3.53
+  and 3.77 mV before calibration, against -0.70 to +0.49, -0.64 to +0.46, 4.22 and 3.35 in the
+  CI run of 62b1cc2). The start-up is off in operation, so this is most likely the mismatch
+  draws, which the kit takes in netlist order from one seeded sequence: the bias comes first
+  in blurt_afe and now has two more devices.
 - **Trim LSB over corners.** A 0.8 um NMOS replica had 6% (27 C) to 17% (-40 C) more gm per
   current than the core's devices, and the LSB spread by 4%. Fix: a one-fifth PMOS replica of
   the PMOS input pair, 0.796 to 0.805 mV over the corners in the block bench.

@@ -29,13 +29,11 @@ tail and sinks. The layout notes are in layout/README.md.
 
 ## Results
 
-The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 62b1cc2
-on 2026-12-26, except bias_startup, ref_settle and the two power-up rows, which come from
-`signoff sim` runs of 88a7887 after the bias start-up and the settle bench changed. In those
-runs blurt_core is its extracted layout (capacitance only) in every bench, and every other block
-is its schematic. The offset rows are over the 20 fixed-seed
+The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 9b4dec3
+on 2026-12-26. In that run blurt_core is its extracted layout (capacitance only) in every
+bench, and every other block is its schematic. The offset rows are over the 20 fixed-seed
 mismatch samples at tt, and every other row is at tt, ss_hot, ss_cold and ff_cold with nominal
-matching. signoff/pending lists every row that is not met and every part not built yet. The
+matching, but for the rows that name their corners. signoff/pending lists every row that is not met and every part not built yet. The
 datasheet (doc/datasheet.rst) gives each figure per corner.
 
 | Row | Limit | Figure | Netlist | Status |
@@ -44,9 +42,9 @@ datasheet (doc/datasheet.rst) gives each figure per corner.
 | core_rho_200m_10M (blurt_core.toml) | 0.93 to 1.05 | 1.006 to 1.014 | extracted core | met |
 | rho_20m_2M | at least 0.90 | 0.984 to 1.158 | extracted core | met |
 | rho_20m_10M_stretch | at least 0.95 (stretch) | 0.612 to 0.949 | extracted core | missed, gates nothing |
-| offset_residual_a | within 1.5 mV | -0.70 to +0.49 mV | extracted core | met |
-| offset_residual_b | within 1.5 mV | -0.64 to +0.46 mV | extracted core | met |
-| offset_precal_a, _b | reported (sigma) | 4.22 mV, 3.35 mV | extracted core | reported |
+| offset_residual_a | within 1.5 mV | -0.83 to +0.91 mV | extracted core | met |
+| offset_residual_b | within 1.5 mV | -0.80 to +0.52 mV | extracted core | met |
+| offset_precal_a, _b | reported (sigma) | 3.53 mV, 3.77 mV | extracted core | reported |
 | trim_step | at most 0.8 mV | 0.7965 to 0.7999 mV | extracted core | met |
 | trim_range | at least 25 mV | 25.007 to 25.058 mV | extracted core | met |
 | noise_1M | at most 30 nV/rtHz | 26.21 nV/rtHz | extracted core | met |
@@ -79,8 +77,10 @@ The project's own rows, from the same run:
 | rho_200m_10M_powerup (ss_cold) | 0.93 to 1.05 | 1.0066 | met |
 
 That run ended SIGNOFF OPEN for blurt.toml (only the two missed project rows above fail, both
-on the pending list) and SIGNOFF PASS for blurt_core.toml, and took 1647 s (27 minutes) on 8
-cores: 25 minutes for the rows of blurt.toml and 2.6 for its three planted faults.
+on the pending list) and SIGNOFF PASS for blurt_core.toml, and took 2475 s (41 minutes) on 8
+cores: 37 minutes for the rows of blurt.toml and 3.9 for its three planted faults. The
+power-up benches added most of the ten minutes over the run of 62b1cc2, and rect_powerup, the
+longest single run, started last; the power-up rows now come first among the project's rows.
 core_blk prints G1, G2, the dead band and Req at every corner. The design notes give the trim
 DAC's corners and mismatch, the crossing-corner record, the calibration testbench, the routed
 logic and the whole-circuit benches. The model notes give the model's agreement with the whole
