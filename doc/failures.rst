@@ -219,7 +219,9 @@ Benches and tools
   the log. A 25 ns cap stopped the solver on the ramp at tt ('timestep too small'). The
   clean-clone CI run of 9b4dec3 then took 2475 s, against 1647 s for 62b1cc2, because the
   power-up rows came last among the rows and rect_powerup (473 s) started at 1751 s, after the
-  trim bench. Fix: the power-up rows and ref_settle come first among the project's rows.
+  trim bench. Fix: the power-up rows and ref_settle come first among the project's rows. The
+  clean-clone run of f56186a then took 2212 s, with the same figures, which is still above the
+  30 minutes aimed at, and the CI time is listed (ci_wall_time).
 
 Bias, trim DAC and the small blocks
 -----------------------------------
@@ -229,25 +231,25 @@ Bias, trim DAC and the small blocks
 - **Start-up current.** The start-up pull-up with its gate on VSS drew 1.1 uA in operation.
   Fix: gate on VBNC, about 0.3 uA.
 - **Bias off after a power-up from zero.** At ss_cold the analog top did not start when VDD,
-  VDDD and VREF rose together from zero with no initial condition. In the powerup bench the
-  bias unit carried 0.5 to 2.4 nA 20 us after each of its four ramps, rect_powerup found
-  4.3 uA of supply current before reset release and gave no ratio, and the settle bench as it
-  is now read 110.8 us (`signoff sim` at ss_cold, extracted core). tt, ss_hot and ff_cold started. Cause: VBNC is made from the core's own
-  current, so as that current collapsed the cascodes starved the diode xmn1 and VBN was left
-  high with no current. The start-up read VBN with an uncascoded sink, which at that level
-  outran the weak pull-up, so the sense node stayed low and VBP and VBPC were never pulled
-  down. No bench powered the analog top up from zero. The startup bench runs the bias alone,
-  which starts at every corner, and the settle bench then ramped VDD alone with VREF and the
-  lines static. Fix: the sense sink has a cascode on VBNC like xmn1, so it reads the unit
-  current whatever VBN is. The top then settles 3.65 to 6.35 us after the ramp and
-  rect_powerup reads 1.0066 at ss_cold. The bias alone starts in 1.40 to 1.94 us, against
-  1.39 to 1.92 us before. The settle bench now powers the analog top up from zero as well.
-  In the CI run of 9b4dec3 every figure at nominal matching held, but the 20 offset samples
-  moved (residuals -0.83 to +0.91 mV in state A and -0.80 to +0.52 mV in state B, sigma 3.53
-  and 3.77 mV before calibration, against -0.70 to +0.49, -0.64 to +0.46, 4.22 and 3.35 in the
-  CI run of 62b1cc2). The start-up is off in operation, so this is most likely the mismatch
-  draws, which the kit takes in netlist order from one seeded sequence: the bias comes first
-  in blurt_afe and now has two more devices.
+  VDDD and VREF rose together from zero with no initial condition. In the powerup bench the bias
+  unit carried 0.5 to 2.4 nA 20 us after each of its four ramps, rect_powerup found 4.3 uA of
+  supply current before reset release and gave no ratio, and the settle bench as it is now read
+  110.8 us (`signoff sim` at ss_cold, extracted core). tt, ss_hot and ff_cold started. Cause:
+  VBNC is made from the core's own current, so as that current collapsed the cascodes starved
+  the diode xmn1 and VBN was left high with no current. The start-up read VBN with an uncascoded
+  sink, which at that level outran the weak pull-up, so the sense node stayed low and VBP and
+  VBPC were never pulled down. No bench powered the analog top up from zero. The startup bench
+  runs the bias alone, which starts at every corner, and the settle bench then ramped VDD alone
+  with VREF and the lines static. Fix: the sense sink has a cascode on VBNC like xmn1, so it
+  reads the unit current whatever VBN is. The top then settles 3.65 to 6.35 us after the ramp
+  and rect_powerup reads 1.0066 at ss_cold. The bias alone starts in 1.40 to 1.94 us, against
+  1.39 to 1.92 us before. The settle bench now powers the analog top up from zero as well. In
+  the CI run of 9b4dec3 every figure at nominal matching held, but the 20 offset samples moved
+  (residuals -0.83 to +0.91 mV in state A and -0.80 to +0.52 mV in state B, sigma 3.53 and 3.77
+  mV before calibration, against -0.70 to +0.49, -0.64 to +0.46, 4.22 and 3.35 in the CI run of
+  62b1cc2). The start-up is off in operation, so this is most likely the mismatch draws, if the
+  kit takes them in netlist order from one seeded sequence, because the bias comes first in
+  blurt_afe and now has two more devices. We did not check this further.
 - **Trim LSB over corners.** A 0.8 um NMOS replica had 6% (27 C) to 17% (-40 C) more gm per
   current than the core's devices, and the LSB spread by 4%. Fix: a one-fifth PMOS replica of
   the PMOS input pair, 0.796 to 0.805 mV over the corners in the block bench.

@@ -29,12 +29,12 @@ tail and sinks. The layout notes are in layout/README.md.
 
 ## Results
 
-The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 9b4dec3
-on 2026-12-26. In that run blurt_core is its extracted layout (capacitance only) in every
-bench, and every other block is its schematic. The offset rows are over the 20 fixed-seed
-mismatch samples at tt, and every other row is at tt, ss_hot, ss_cold and ff_cold with nominal
-matching, but for the rows that name their corners. signoff/pending lists every row that is not met and every part not built yet. The
-datasheet (doc/datasheet.rst) gives each figure per corner.
+The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 9b4dec3 on
+2026-12-26. In that run blurt_core is its extracted layout (capacitance only) in every bench,
+and every other block is its schematic. The offset rows are over the 20 fixed-seed mismatch
+samples at tt, and every other row is at tt, ss_hot, ss_cold and ff_cold with nominal matching,
+but for the rows that name their corners. signoff/pending lists every row that is not met and
+every part not built yet. The datasheet (doc/datasheet.rst) gives each figure per corner.
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
@@ -80,7 +80,9 @@ That run ended SIGNOFF OPEN for blurt.toml (only the two missed project rows abo
 on the pending list) and SIGNOFF PASS for blurt_core.toml, and took 2475 s (41 minutes) on 8
 cores: 37 minutes for the rows of blurt.toml and 3.9 for its three planted faults. The
 power-up benches added most of the ten minutes over the run of 62b1cc2, and rect_powerup, the
-longest single run, started last; the power-up rows now come first among the project's rows.
+longest single run, started last. With the power-up rows first among the project's rows, the
+clean-clone run of f56186a gave the same figures in 2212 s (37 minutes), and the CI time stays
+on the pending list.
 core_blk prints G1, G2, the dead band and Req at every corner. The design notes give the trim
 DAC's corners and mismatch, the crossing-corner record, the calibration testbench, the routed
 logic and the whole-circuit benches. The model notes give the model's agreement with the whole
